@@ -1,0 +1,96 @@
+lithe_gain startup: VDD ramps of 10 us and 1 ms, late IBIAS and VCTL
+.include $ROOT/benches/channel.inc
+.option method=gear reltol=1e-4
+.param settled=0 ramp=10u
+.param release={10u + ramp + 50u}
+
+* RAMPED SOURCES
+* settled=1 gives the same sources at their final values, for the DC reference.
+Bdd vdd 0 v = {vdd}*(settled + (1 - settled)*min(max(time - 10u, 0)/ramp, 1))
+Bbias vdd ibias i = 1u*(settled + (1 - settled)*min(max(time - release, 0)/1u, 1))
+Rbias vdd ibias 500meg
+Emid mid_source 0 vdd 0 0.5
+Rmid mid_source vmid 10k
+
+* VCTL held at VSS until the release, then at VMID
+Bctl ctl_source 0 v = v(mid_source)*(settled + (1 - settled)*min(max(time - release, 0)/1u, 1))
+Rctl ctl_source vctl 10k
+
+Espeed speed_source 0 vdd 0 1
+Rspeed speed_source speed 1k
+Rinp mid_source inp 1k
+Rinn mid_source inn 1k
+
+.control
+set num_threads=1
+
+* DC REFERENCE
+alterparam settled=1
+reset
+op
+let ie_dc = v(xdut.xtail.rt)
+set ie_dc_text = "$&ie_dc"
+let settle = 0
+let worst_final = 0
+
+* 10 us RAMP
+alterparam settled=0
+alterparam ramp=10u
+reset
+tran 20n 500u 0 200n
+let release = 70u
+let ie = v(xdut.xtail.rt)
+let common = (v(outp) + v(outn))/2
+let ie_final = ie[length(ie) - 1]
+let common_final = common[length(common) - 1]
+let ie_error = abs(ie/ie_final - 1)
+let common_error = abs(common/common_final - 1)
+meas tran ie_last_fast when ie_error = 0.01 cross=last
+meas tran common_last_fast when common_error = 0.01 cross=last
+let fast_settle = ie_last_fast - release
+if common_last_fast > ie_last_fast
+  let fast_settle = common_last_fast - release
+end
+let fast_final = abs(ie_final/$ie_dc_text - 1)
+set fast_text = "$&fast_settle"
+set fast_final_text = "$&fast_final"
+
+* 1 ms RAMP
+alterparam ramp=1m
+reset
+tran 100n 1.5m 0 500n
+let release = 1.06m
+let ie = v(xdut.xtail.rt)
+let common = (v(outp) + v(outn))/2
+let ie_final = ie[length(ie) - 1]
+let common_final = common[length(common) - 1]
+let ie_error = abs(ie/ie_final - 1)
+let common_error = abs(common/common_final - 1)
+meas tran ie_last_slow when ie_error = 0.01 cross=last
+meas tran common_last_slow when common_error = 0.01 cross=last
+let slow_settle = ie_last_slow - release
+if common_last_slow > ie_last_slow
+  let slow_settle = common_last_slow - release
+end
+let slow_final = abs(ie_final/$ie_dc_text - 1)
+
+* WORST CASE, NO START COUNTED AS 1e6
+let fast_us = $fast_text*1e6
+let slow_us = slow_settle*1e6
+let settle_us = fast_us
+if slow_us > fast_us
+  let settle_us = slow_us
+end
+if $fast_final_text > 0.05
+  let settle_us = 1e6
+end
+if slow_final > 0.05
+  let settle_us = 1e6
+end
+echo "fast_ramp_us = $&fast_us"
+echo "slow_ramp_us = $&slow_us"
+echo "final_error_fast = $fast_final_text"
+echo "final_error_slow = $&slow_final"
+echo "settle_us = $&settle_us"
+.endc
+.end

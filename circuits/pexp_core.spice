@@ -1,0 +1,68 @@
+.subckt pexp_core VDD VSS IP IX VEXP
+* IP and VEXP are one net. Every device here uses IP, and the level above must tie VEXP to the same net.
+* IX is the converter node G2.
+
+* CONVERTER
+* M7 and M8 are four 10 um segments each, in their own wells, so W/L = 1.5/40.
+* The W/L is set by v at ss_hot, low end of the control range, below 0.7 (VDD/2 - |VTp|).
+XM7A IX IX m7a VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up, drain segment
+XM7B m7a IX m7b VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up
+XM7C m7b IX m7c VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up
+XM7D m7c IX VDD VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up, source segment
+XM8A VSS VSS m8a IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down, drain segment, well on IX
+XM8B m8a VSS m8b IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down
+XM8C m8b VSS m8c IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down
+XM8D m8c VSS IX IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down, source segment
+
+* REPLICA, CONVERTER ZERO FOR M1
+XM7RA g1 g1 m7ra VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
+XM7RB m7ra g1 m7rb VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
+XM7RC m7rb g1 m7rc VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
+XM7RD m7rc g1 VDD VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
+XM8RA VSS VSS m8ra g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8, well on g1
+XM8RB m8ra VSS m8rb g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
+XM8RC m8rb VSS m8rc g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
+XM8RD m8rc VSS g1 g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
+
+* TRIODE PAIR
+* W/L = 1.65/20 puts VEXP at 0.17 V at mid control at tt (vi_ctrl_sweep, schematic), so VEXP stays above 40 mV at ss_cold.
+XM1A d1 g1 m1 VSS sg13_hv_nmos w=1.65u l=10u ; reference triode, drain segment
+XM1B m1 g1 VSS VSS sg13_hv_nmos w=1.65u l=10u ; reference triode, source segment
+XM2A IP IX m2 VSS sg13_hv_nmos w=1.65u l=10u ; output triode, drain segment
+XM2B m2 IX VSS VSS sg13_hv_nmos w=1.65u l=10u ; output triode, source segment
+
+* SATURATED PAIR AND CASCODES
+* M4C stacks a diode on M4 whose voltage is the gate of the cascode M3C, so M3 sees the drain voltage of M4.
+XM3 d3 g34 d1 VSS sg13_hv_nmos w=4u l=4u ; matched to M4, saturated down to 0.4 uA
+XM3C g56 cas d3 VSS sg13_hv_nmos w=4u l=4u ; holds M3 drain at g34
+XM4 g34 g34 IP VSS sg13_hv_nmos w=4u l=4u ; diode, sets VDS2 = VDS1
+XM4C cas cas g34 VSS sg13_hv_nmos w=4u l=4u ; dummy diode, copy of M3C
+
+* PMOS MIRROR
+* Long segments keep the copy error of M6 small, since M6 still sees up to 1 V more or less drain voltage than M5.
+XM5A m5 g56 VDD VDD sg13_hv_pmos w=16u l=10u ; mirror diode, source segment
+XM5B g56 g56 m5 VDD sg13_hv_pmos w=16u l=10u ; mirror diode, drain segment
+XM6A m6 g56 VDD VDD sg13_hv_pmos w=16u l=10u ; mirror output, source segment
+XM6B cas g56 m6 VDD sg13_hv_pmos w=16u l=10u ; mirror output, drain segment
+
+* START-UP
+* With no loop current g34 falls to VEXP, MSENSE lets go of sense and MSTART pulls g56 down.
+* MSENSE takes over the reference once M4 carries a few percent of its lowest working current.
+XMREFA sense g1 mref1 VDD sg13_hv_pmos w=0.4u l=10u ; reference, copy of M7R at 0.27
+XMREFB mref1 g1 mref2 VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMREFC mref2 g1 mref3 VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMREFD mref3 g1 VDD VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMSENSE sense g34 VSS VSS sg13_hv_nmos w=4u l=4u ; loop-current sense, copy of M4 without body effect
+XMSTART g56 sense VSS VSS sg13_hv_nmos w=0.5u l=10u ; start-up pull, off at VGS near 0
+
+* estimated wire load
+Cwg1 g1 VSS 5f
+Cwix IX VSS 5f
+Cwd1 d1 VSS 3f
+Cwd3 d3 VSS 3f
+Cwg34 g34 VSS 5f
+Cwcas cas VSS 5f
+Cwg56 g56 VSS 5f
+Cwsense sense VSS 2f
+Cwip IP VSS 5f
+.ends pexp_core

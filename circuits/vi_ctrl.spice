@@ -1,0 +1,40 @@
+.subckt vi_ctrl VDD VSS IBIAS VMID VCTL IP IX NBIAS
+* RD length, 3000 squares, final value set on the law bench
+.param rd_length=1500u
+
+* BIAS MASTER
+XRIN IBIAS NBIAS VSS rppd w=1u l=4u ; pin resistor, about 1 kOhm, keeps IBIAS and NBIAS separate nets
+XMBIAS NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; master diode, 1 uA
+
+* TAIL SINKS
+XMT1 tail_ctl NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; Ib = 1 uA, copy of the master
+XMT2 tail_mid NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; Ib = 1 uA, copy of the master
+
+* CONTROL PAIR
+* Wide devices keep the pair in weak inversion and the tails above 100 mV at ss_cold.
+XMCTL load_ctl VCTL tail_ctl VSS sg13_hv_nmos w=20u l=2u ; VCTL side, weak inversion
+XMMID load_mid VMID tail_mid VSS sg13_hv_nmos w=20u l=2u ; VMID side, weak inversion
+XRD tail_ctl tail_mid VSS rppd w=0.5u l={rd_length} ; degeneration RD
+
+* PMOS LOADS AND HALF-SCALE COPIES
+* Loads are two units, copies one unit, each unit 2u x 2 x 10u, so the copies deliver half the pair currents.
+XMLA1 load_ctl load_ctl la VDD sg13_hv_pmos w=2u l=10u m=2 ; diode load, drain segment
+XMLA2 la load_ctl VDD VDD sg13_hv_pmos w=2u l=10u m=2 ; diode load, source segment
+XMPA1 IP load_ctl pa VDD sg13_hv_pmos w=2u l=10u ; IP = (Ib + Iin)/2, drain segment
+XMPA2 pa load_ctl VDD VDD sg13_hv_pmos w=2u l=10u ; IP copy, source segment
+XMLB1 load_mid load_mid lb VDD sg13_hv_pmos w=2u l=10u m=2 ; diode load, drain segment
+XMLB2 lb load_mid VDD VDD sg13_hv_pmos w=2u l=10u m=2 ; diode load, source segment
+XMPX1 IX load_mid px VDD sg13_hv_pmos w=2u l=10u ; IX = (Ib - Iin)/2, drain segment
+XMPX2 px load_mid VDD VDD sg13_hv_pmos w=2u l=10u ; IX copy, source segment
+
+* WEAK PULL OF VCTL
+* At least 1 MOhm at res bcs, so an open VCTL gives mid gain.
+XRPULL VCTL VMID VSS rppd w=0.5u l=2250u ; weak pull to VMID
+
+* estimated wire load
+Cwtail_ctl tail_ctl VSS 5f
+Cwtail_mid tail_mid VSS 5f
+Cwload_ctl load_ctl VSS 3f
+Cwload_mid load_mid VSS 3f
+Cwnbias NBIAS VSS 10f
+.ends vi_ctrl

@@ -1,0 +1,71 @@
+.subckt vi_tail VDD VSS NBIAS VEXP PSRC NTAIL
+
+* BIAS
+XMB pbias NBIAS VSS VSS sg13_hv_nmos w=0.4u l=4u ; 0.2 uA from NBIAS
+XMBP pbias pbias VDD VDD sg13_hv_pmos w=2u l=4u ; PMOS reference for the tail and the cascode bias
+XMBC cbias pbias VDD VDD sg13_hv_pmos w=1u l=4u ; 0.1 uA into the cascode bias diode
+XMBD cbias cbias VSS VSS sg13_hv_nmos w=0.5u l=10u ; low W/L puts the fold nodes near 0.24 V
+
+* FOLDED INPUT STAGE
+* The pair sits in its own n-well (body on the common source), so the
+* common source stays near VEXP + 0.7 V and the pair keeps at least 0.35 V across it at VEXP = 40 mV.
+XMT tail pbias VDD VDD sg13_hv_pmos w=4u l=4u ; about 0.45 uA tail
+XM1 fold_p VEXP tail tail sg13_hv_pmos w=4u l=2u ; weak inversion, gate-only load on VEXP
+XM2 fold_n rt tail tail sg13_hv_pmos w=4u l=2u ; separate instance for its own mismatch draw
+XMS1 fold_p NBIAS VSS VSS sg13_hv_nmos w=0.8u l=4u ; 0.4 uA fold sink
+XMS2 fold_n NBIAS VSS VSS sg13_hv_nmos w=0.8u l=4u ; 0.4 uA fold sink
+XMK1 stage1 cbias fold_p VSS sg13_hv_nmos w=10u l=1u ; wide cascode, low VGS
+XMK2 mirror cbias fold_n VSS sg13_hv_nmos w=10u l=1u ; wide cascode, low VGS
+XML1 mirror mirror VDD VDD sg13_hv_pmos w=4u l=2u ; mirror load, diode on the feedback side
+XML2 stage1 mirror VDD VDD sg13_hv_pmos w=4u l=2u ; mirror load output
+
+* SECOND STAGE AND COMPENSATION
+* The PMOS common source runs at the density of the mirror diode, so stage1 sits at the
+* mirror diode voltage and the mirror halves see equal drain voltages (no systematic offset).
+XMP2 gate stage1 VDD VDD sg13_hv_pmos w=6u l=2u ; 0.3 uA common source
+XMN2 gate NBIAS VSS VSS sg13_hv_nmos w=0.6u l=4u ; 0.3 uA load
+* The nulling resistor is well above 1/gm of the second stage, which puts the Miller zero
+* in the left half plane, above the crossover at every corner and IE.
+XRZ gate null VSS rppd w=0.5u l=400u ; about 210 kOhm
+XCC null stage1 cap_cmim w=18u l=18u ; about 0.5 pF Miller capacitor
+
+* FOLLOWER AND RT
+XMF PSRC gate rt VSS sg13_hv_nmos w=4u l=1u ; follower, drain on the PSRC diode
+XRT1 rt rt1 VSS rppd w=0.5u l=98u ; RT segment 1 of 6, 300 kOhm in all
+XRT2 rt1 rt2 VSS rppd w=0.5u l=98u ; RT segment
+XRT3 rt2 rt3 VSS rppd w=0.5u l=98u ; RT segment
+XRT4 rt3 rt4 VSS rppd w=0.5u l=98u ; RT segment
+XRT5 rt4 rt5 VSS rppd w=0.5u l=98u ; RT segment
+XRT6 rt5 VSS VSS rppd w=0.5u l=98u ; RT segment
+
+* IE DIODE
+XMPS PSRC PSRC VDD VDD sg13_hv_pmos w=2u l=4u m=2 ; PSRC reference, two units
+
+* CASCODED COPY INTO NTAIL
+XMPC copy PSRC VDD VDD sg13_hv_pmos w=2u l=4u m=2 ; copy of IE, same size as the reference
+XMPK NTAIL cascode copy VDD sg13_hv_pmos w=8u l=1u ; holds the copy drain at the PSRC voltage
+* The NTAIL diode keeps its drain on its gate (0.5 to 1.0 V over corners and IE). The tail
+* legs sit at VDD/2 less the pair's VGS, which this block cannot track without VMID, and a
+* level shift would cost a branch and miss by more at ss_cold.
+XMN NTAIL NTAIL VSS VSS sg13_hv_nmos w=2u l=4u ; NTAIL reference, one unit
+* The cascode gate comes from a replica stack at one eighth of the density-matched current,
+* fed from NTAIL, so the follower keeps its whole drain headroom down to the PSRC diode.
+XMRD replica replica VDD VDD sg13_hv_pmos w=0.5u l=4u ; PSRC replica at IE/8
+XMRK cascode cascode replica VDD sg13_hv_pmos w=1u l=1u ; one eighth of the cascode
+XMRS cascode NTAIL VSS VSS sg13_hv_nmos w=0.5u l=8u ; sinks about IE/8
+
+* WIRE LOADS
+Cwtail tail VSS 3f ; estimated wire load
+Cwfoldp fold_p VSS 3f ; estimated wire load
+Cwfoldn fold_n VSS 3f ; estimated wire load
+Cwstage1 stage1 VSS 4f ; estimated wire load
+Cwmirror mirror VSS 3f ; estimated wire load
+Cwgate gate VSS 4f ; estimated wire load
+Cwnull null VSS 2f ; estimated wire load
+Cwrt rt VSS 5f ; estimated wire load
+Cwpbias pbias VSS 4f ; estimated wire load
+Cwcbias cbias VSS 3f ; estimated wire load
+Cwcopy copy VSS 2f ; estimated wire load
+Cwcascode cascode VSS 3f ; estimated wire load
+Cwreplica replica VSS 2f ; estimated wire load
+.ends vi_tail
