@@ -1,19 +1,22 @@
 lithe_gain startup: VDD ramps of 10 us and 1 ms, late IBIAS and VCTL
 .include $ROOT/benches/channel.inc
-.option method=gear reltol=1e-4
+* Tighter current and charge tolerances: at ff_cold, while IBIAS is still absent, the
+* core's start-up device cycles at pA levels and the default tolerances end the run
+* with a timestep too small.
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
 .param settled=0 ramp=10u
 .param release={10u + ramp + 50u}
 
 * RAMPED SOURCES
 * settled=1 gives the same sources at their final values, for the DC reference.
-Bdd vdd 0 v = {vdd}*(settled + (1 - settled)*min(max(time - 10u, 0)/ramp, 1))
-Bbias vdd ibias i = 1u*(settled + (1 - settled)*min(max(time - release, 0)/1u, 1))
+Vdd vdd 0 pwl(0 {settled*vdd} 10u {settled*vdd} {10u + ramp} {vdd})
+Ibias vdd ibias pwl(0 {settled*1u} {release} {settled*1u} {release + 1u} 1u)
 Rbias vdd ibias 500meg
 Emid mid_source 0 vdd 0 0.5
 Rmid mid_source vmid 10k
 
 * VCTL held at VSS until the release, then at VMID
-Bctl ctl_source 0 v = v(mid_source)*(settled + (1 - settled)*min(max(time - release, 0)/1u, 1))
+Vctl ctl_source 0 pwl(0 {settled*vdd/2} {release} {settled*vdd/2} {release + 1u} {vdd/2})
 Rctl ctl_source vctl 10k
 
 Espeed speed_source 0 vdd 0 1

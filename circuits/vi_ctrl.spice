@@ -37,4 +37,5 @@ Cwtail_mid tail_mid VSS 5f
 Cwload_ctl load_ctl VSS 3f
 Cwload_mid load_mid VSS 3f
 Cwnbias NBIAS VSS 10f
+Cwibias IBIAS VSS 10f
 .ends vi_ctrl
