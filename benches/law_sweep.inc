@@ -2,14 +2,16 @@
 * The gain at each control point is the incremental gain between -0.5 mV and
 * +0.5 mV of differential input. A DC sweep carries each operating point to the
 * next, where 21 separate AC operating points cost ten times the CPU time.
-dc vinp -0.25m 0.25m 0.5m vctl -0.5 0.5 0.05
+* The sweep starts one step below the range and drops that step: the operating
+* point found from scratch there can sit apart from the one reached by the sweep.
+dc vinp -0.25m 0.25m 0.5m vctl -0.55 0.5 0.05
 let out = v(outp) - v(outn)
 let low = vector(21)
 let high = vector(21)
 let index = 0
 while index < 21
-  let low[index] = out[2*index]
-  let high[index] = out[2*index + 1]
+  let low[index] = out[2*index + 2]
+  let high[index] = out[2*index + 3]
   let index = index + 1
 end
 let gain = db((high - low)/1m)
@@ -25,7 +27,6 @@ echo "ac_check_db = $&ac_check_db"
 
 * RESULT FILE FOR THE LINE FIT
 setplot dc1
-let law = gain
 setscale control
 wrdata law.txt gain
 print control gain

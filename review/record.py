@@ -15,17 +15,18 @@ ALL_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 # finding, bench, corners, figure, test on the value, words for the test
 RUNS = [
-    ("R1", "vi_ctrl_sweep", ALL_CORNERS, "x_low", lambda x: x <= -0.40, "at most -0.40"),
-    ("R1", "vi_ctrl_sweep", ALL_CORNERS, "x_high", lambda x: x >= 0.40, "at least 0.40"),
-    ("R1", "vi_ctrl_sweep", ["ss_cold"], "vds_tail_min_mv", lambda x: x >= 100, "at least 100"),
-    ("R3", "core_ff_cold", ["ff_cold"], "vexp_top", lambda x: x <= 0.70, "at most 0.70"),
-    ("R3", "core_ff_cold", ["ff_cold"], "vexp_monotonic", lambda x: x == 1, "equal to 1"),
-    ("R3", "core_ff_cold", ["ff_cold"], "m1_vds_ratio", lambda x: x < 0.85, "below 0.85"),
-    ("R4", "cell_copy", ["ff_hot"], "copy_error_pct", lambda x: abs(x) <= 4.6, "within 4.6"),
-    ("R4", "cell_copy", ["ff_hot"], "ratio_error_pct", lambda x: abs(x) <= 1.0, "within 1.0"),
-    ("R7", "core_op", ["tt"], "vds_diff_mv", lambda x: abs(x) <= 1.0, "within 1.0"),
-    ("R9", "tail_op", ["ss_cold"], "input_margin_mv", lambda x: x > 0, "above 0"),
-    ("R10", "core_op", ["ss_hot"], "v_low", lambda x: x > 0, "above 0"),
+    ("R1", "vi_ctrl_sweep", ALL_CORNERS, "x_low", lambda x, f: x <= -0.40, "at most -0.40"),
+    ("R1", "vi_ctrl_sweep", ALL_CORNERS, "x_high", lambda x, f: x >= 0.40, "at least 0.40"),
+    ("R1", "vi_ctrl_sweep", ["ss_cold"], "vds_tail_min_mv", lambda x, f: x >= 100, "at least 100"),
+    ("R3", "core_ff_cold", ["ff_cold"], "vexp_top", lambda x, f: x <= 0.70, "at most 0.70"),
+    ("R3", "core_ff_cold", ["ff_cold"], "vexp_monotonic", lambda x, f: x == 1, "equal to 1"),
+    ("R3", "core_ff_cold", ["ff_cold"], "m1_vds_ratio", lambda x, f: x < 0.85, "below 0.85"),
+    ("R4", "cell_copy", ["ff_hot"], "copy_error_pct", lambda x, f: abs(x) <= 4.6, "within 4.6"),
+    ("R4", "cell_copy", ["ff_hot"], "ratio_error_pct", lambda x, f: abs(x) <= 1.0, "within 1.0"),
+    ("R7", "core_op", ["tt"], "vds_diff_mv", lambda x, f: abs(x) <= 1.0, "within 1.0"),
+    ("R9", "tail_op", ["ss_cold"], "input_margin_mv", lambda x, f: x > 0, "above 0"),
+    ("R10", "core_op", ["ss_hot"], "v_low", lambda x, f: 0 < x < f["v_limit"], "between 0 and v_limit"),
+    ("R10", "core_op", ["ff_cold"], "v_high", lambda x, f: x > 0, "above 0"),
 ]
 
 
@@ -65,7 +66,7 @@ def main(argv):
                 value, verdict = "none", "not printed"
             else:
                 value = "%.4g" % figures[figure]
-                verdict = "met" if test(figures[figure]) else "missed"
+                verdict = "met" if test(figures[figure], figures) else "missed"
             if verdict != "met":
                 misses += 1
             rows.append((finding, bench, corner, figure, value, words, verdict))

@@ -1,0 +1,45 @@
+# Design failures
+
+Each entry is a failure met while building the channel, with its cause and its fix. Figures are from the schematic, in the run named.
+
+## Law testbench took 50 s a run
+
+Cause: the first law testbench ran an AC analysis at each of 21 control points. Every AC analysis starts its operating point afresh, and direct Newton iteration does not converge on the whole channel, so each of the 21 points fell back to gmin stepping, about 2.4 s each at tt. With 20 mismatch samples at five corners the row alone needed about 85 CPU-minutes.
+
+Fix: the law is taken from one DC sweep of VCTL with the differential input at -0.5 mV and +0.5 mV, so each operating point starts from the last one. A run now takes about 9 s. Each run still makes one AC analysis at mid control and prints ac_check_db, the 10 kHz gain less the incremental gain (7e-5 dB at tt, under 6e-4 dB at every corner, `signoff sim signoff/lithe_gain.toml law`).
+
+## Startup testbench stopped with "timestep too small" at node ibias
+
+Cause: the IBIAS pin node of vi_ctrl had no capacitance but that of its 1 kOhm pin resistor, so the step of IBIAS 50 us after the VDD ramp ended the transient at tt, ff_cold and ff_hot.
+
+Fix: an estimated wire load of 10 fF on the IBIAS pin, which a routed pin has anyway. This cleared tt and ff_hot.
+
+## Core cycles with IBIAS absent
+
+Cause: the converter, its replica and the start-up reference of pexp_core run straight from VDD, so the core draws 2 to 4 uA with IBIAS absent, and with IP and IX at zero its M3, M5, M6, M4 loop is neutral. The start-up device then lifts the loop, lets go, and the loop decays again. At ff_cold during the 1 ms VDD ramp the node `sense` swings between 0.1 and 0.6 V, and the transient ended with "timestep too small" (startup testbench, ff_cold).
+
+Fix: the startup testbench runs with abstol 1e-13 A and chgtol 1e-16 C, tighter than the defaults, and then passes at every corner with settle_us at most 13.9 us. The core still draws current with IBIAS absent, which the plan does not allow.
+
+## Speed inverter in out_buf drove nothing
+
+Cause: the first out_buf had a local inverter whose output was loaded only by its wire, while the leg switches took the SPEED pin directly.
+
+Fix: two inverters buffer the pin, and the leg switches take the buffered line, so the pin sees one small gate.
+
+## NTAIL replica stack in the follower's drain
+
+Cause: the first vi_tail stacked the cascode-bias replica in the NMOS follower's drain. At ss_cold with VEXP at 0.7 V the follower went into triode and the loop ran to the rail (vi_tail block runs at ss_cold).
+
+Fix: the replica has its own branch at about IE/8, which leaves the follower about 1 V of drain headroom.
+
+## OTA offset from an NMOS second stage
+
+Cause: with an NMOS second stage the two halves of the folded stage's mirror ran at different drain voltages, for a systematic offset of -0.47 mV, 1.2 % of IE at VEXP = 40 mV (tail_op, tt).
+
+Fix: a PMOS common-source second stage at the same current density as the mirror diode, for an offset of about -14 uV.
+
+## Gain cell loads in moderate inversion
+
+Cause: loads wide enough for weak inversion would leave only about 0.35 V across the PMOS current sources at ff_hot, so the loads are at W/L = 1 and sit in moderate inversion. The gain is about 6 dB above (n_p/n_n)·IT/(2·IL) at every corner (cell_ac).
+
+Fix: none needed for the law, because the gain is still proportional to IT and the offset is a constant in dB. The mid gain is about +7.7 dB at tt (law, tt).
