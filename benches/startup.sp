@@ -1,9 +1,9 @@
 lithe_gain startup: VDD ramps of 10 us and 1 ms, late IBIAS and VCTL
 .include $ROOT/benches/channel.inc
-* Tighter current and charge tolerances: at ff_cold, while IBIAS is still absent, the
-* core's start-up device cycles at pA levels and the default tolerances end the run
-* with a timestep too small.
-.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16
+* Tighter current and charge tolerances: while IBIAS is still absent the core's
+* start-up device cycles at pA levels, and with the default tolerances the run
+* ends with a timestep too small at the IBIAS pin (ff_cold).
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17
 .param settled=0 ramp=10u
 .param release={10u + ramp + 50u}
 

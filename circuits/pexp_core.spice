@@ -8,7 +8,7 @@
 XM7A IX IX m7a VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up, drain segment
 XM7B m7a IX m7b VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up
 XM7C m7b IX m7c VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up
-XM7D m7c IX vsw VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up, source segment
+XM7D m7c IX VDD VDD sg13_hv_pmos w=1.5u l=10u ; converter pull-up, source segment
 XM8A VSS VSS m8a IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down, drain segment, well on IX
 XM8B m8a VSS m8b IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down
 XM8C m8b VSS m8c IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down
@@ -18,7 +18,7 @@ XM8D m8c VSS IX IX sg13_hv_pmos w=1.5u l=10u ; converter pull-down, source segme
 XM7RA g1 g1 m7ra VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
 XM7RB m7ra g1 m7rb VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
 XM7RC m7rb g1 m7rc VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
-XM7RD m7rc g1 vsw VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
+XM7RD m7rc g1 VDD VDD sg13_hv_pmos w=1.5u l=10u ; copy of M7
 XM8RA VSS VSS m8ra g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8, well on g1
 XM8RB m8ra VSS m8rb g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
 XM8RC m8rb VSS m8rc g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
@@ -45,22 +45,15 @@ XM5B g56 g56 m5 VDD sg13_hv_pmos w=16u l=10u ; mirror diode, drain segment
 XM6A m6 g56 VDD VDD sg13_hv_pmos w=16u l=10u ; mirror output, source segment
 XM6B cas g56 m6 VDD sg13_hv_pmos w=16u l=10u ; mirror output, drain segment
 
-* SUPPLY SWITCH
-* The converter and its replica draw from vsw, so with no loop current they carry no current.
-* MSW is a copy of M5 at about 30 times its W/L, so it stays in triode and the converter loses only a few millivolts of supply.
-XMSW vsw g56 VDD VDD sg13_hv_pmos w=10u l=0.4u ; switch, triode at the loop's lowest current
-XMKEEPA g56 vsw keep1 VDD sg13_hv_pmos w=0.4u l=10u ; keeper drain segment, holds g56 at VDD while vsw is low
-XMKEEPB keep1 vsw keep2 VDD sg13_hv_pmos w=0.4u l=10u ; keeper, 0.4/40 so the kick overpowers it
-XMKEEPC keep2 vsw keep3 VDD sg13_hv_pmos w=0.4u l=10u ; keeper
-XMKEEPD keep3 vsw VDD VDD sg13_hv_pmos w=0.4u l=10u ; keeper source segment, off once vsw is at VDD
-
 * START-UP
-* With the converter off g1 sits near VSS, so MKP passes IX into the kick mirror, which pulls g56 down.
-* MKP lets go once g1 comes within one threshold of IX. Without IBIAS the few nA left in IX
-* cannot beat the keeper, and the loop stays off.
-XMKP kick g1 IX IX sg13_hv_pmos w=0.5u l=4u ; kick source, well on IX, off at v = IX - g1 below |VTp|
-XMKD kick kick VSS VSS sg13_hv_nmos w=0.5u l=10u ; kick diode
-XMKM g56 kick VSS VSS sg13_hv_nmos w=2.5u l=4u ; kick mirror, 12.5 times the diode to beat the keeper
+* With no loop current g34 falls to VEXP, MSENSE lets go of sense and MSTART pulls g56 down.
+* MSENSE takes over the reference once M4 carries a few percent of its lowest working current.
+XMREFA sense g1 mref1 VDD sg13_hv_pmos w=0.4u l=10u ; reference, copy of M7R at 0.27
+XMREFB mref1 g1 mref2 VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMREFC mref2 g1 mref3 VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMREFD mref3 g1 VDD VDD sg13_hv_pmos w=0.4u l=10u ; reference
+XMSENSE sense g34 VSS VSS sg13_hv_nmos w=4u l=4u ; loop-current sense, copy of M4 without body effect
+XMSTART g56 sense VSS VSS sg13_hv_nmos w=0.5u l=10u ; start-up pull, off at VGS near 0
 
 * estimated wire load
 Cwg1 g1 VSS 5f
@@ -70,7 +63,6 @@ Cwd3 d3 VSS 3f
 Cwg34 g34 VSS 5f
 Cwcas cas VSS 5f
 Cwg56 g56 VSS 5f
+Cwsense sense VSS 2f
 Cwip IP VSS 5f
-Cwkick kick VSS 2f
-Cwvsw vsw VSS 3f
 .ends pexp_core

@@ -14,11 +14,13 @@ Cause: the IBIAS pin node of vi_ctrl had no capacitance but that of its 1 kOhm p
 
 Fix: an estimated wire load of 10 fF on the IBIAS pin, which a routed pin has anyway. This cleared tt and ff_hot.
 
-## Core cycles with IBIAS absent
+## Core runs and cycles with IBIAS absent (open)
 
-Cause: the converter, its replica and the start-up reference of pexp_core run straight from VDD, so the core draws 2 to 4 uA with IBIAS absent, and with IP and IX at zero its M3, M5, M6, M4 loop is neutral. The start-up device then lifts the loop, lets go, and the loop decays again. At ff_cold during the 1 ms VDD ramp the node `sense` swings between 0.1 and 0.6 V, and the transient ended with "timestep too small" (startup testbench, ff_cold).
+Cause: the converter, its replica and the start-up reference of pexp_core run straight from VDD, so the core draws 0.9 to 3.9 uA with IBIAS absent, and with IP and IX at zero its M3, M5, M6, M4 loop is neutral. The start-up device then lifts the loop, lets go, and the loop decays again. At ff_cold during the 1 ms VDD ramp the node `sense` swings between 0.1 and 0.6 V, and the transient ended with "timestep too small" (startup testbench, ff_cold).
 
-Fix: the startup testbench runs with abstol 1e-13 A and chgtol 1e-16 C, tighter than the defaults, and then passes at every corner with settle_us at most 13.9 us. The core still draws current with IBIAS absent, which the plan does not allow.
+Fix: none that holds yet. The startup testbench runs with abstol 1e-14 A and chgtol 1e-17 C, tighter than the defaults, and then passes at every corner. At ff_cold the same run also passed with a 1 pF capacitor on the bench's IBIAS source, or with an ideal resistor in place of the 1 kOhm rppd pin resistor of vi_ctrl, so the pA cycling meets the resistor model there. The core still draws current with IBIAS absent, which the plan does not allow.
+
+Attempt 1: the converter and its replica drew from a PMOS switch driven by the loop's own M5/M6 gate, held off by a weak keeper while the loop was off, and the start-up device was replaced by a kick fed from IX. With IBIAS absent the core drew under 1 nA at every corner and nothing cycled, and the law at tt held (0.298 dB of error). But at ss_cold no DC operating point of the channel could be found on the law sweep (gmin stepping, source stepping and the transient operating point all failed, `signoff sim signoff/lithe_gain.toml law --corner ss_cold`), so the change was taken out.
 
 ## Speed inverter in out_buf drove nothing
 
