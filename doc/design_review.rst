@@ -54,25 +54,25 @@ are the ones the findings set. Every figure is from the schematic with estimated
 finding  bench          corner   figure           value    bound                  result
 =======  =============  =======  ===============  =======  =====================  ======
 R1       vi_ctrl_sweep  tt       x_low            -0.4753  at most -0.40          met
-R1       vi_ctrl_sweep  ss_cold  x_low            -0.4537  at most -0.40          met
+R1       vi_ctrl_sweep  ss_cold  x_low            -0.4538  at most -0.40          met
 R1       vi_ctrl_sweep  ss_hot   x_low            -0.4209  at most -0.40          met
 R1       vi_ctrl_sweep  ff_cold  x_low            -0.5412  at most -0.40          met
-R1       vi_ctrl_sweep  ff_hot   x_low            -0.5069  at most -0.40          met
+R1       vi_ctrl_sweep  ff_hot   x_low            -0.5068  at most -0.40          met
 R1       vi_ctrl_sweep  tt       x_high           0.4773   at least 0.40          met
 R1       vi_ctrl_sweep  ss_cold  x_high           0.4495   at least 0.40          met
 R1       vi_ctrl_sweep  ss_hot   x_high           0.4233   at least 0.40          met
 R1       vi_ctrl_sweep  ff_cold  x_high           0.542    at least 0.40          met
 R1       vi_ctrl_sweep  ff_hot   x_high           0.5112   at least 0.40          met
 R1       vi_ctrl_sweep  ss_cold  vds_tail_min_mv  268.8    at least 100           met
-R3       core_ff_cold   ff_cold  vexp_top         0.6009   at most 0.70           met
+R3       core_ff_cold   ff_cold  vexp_top         0.6019   at most 0.70           met
 R3       core_ff_cold   ff_cold  vexp_monotonic   1        equal to 1             met
-R3       core_ff_cold   ff_cold  m1_vds_ratio     0.6957   below 0.85             met
+R3       core_ff_cold   ff_cold  m1_vds_ratio     0.6962   below 0.85             met
 R4       cell_copy      ff_hot   copy_error_pct   -0.5117  within 4.6             met
 R4       cell_copy      ff_hot   ratio_error_pct  -0.1047  within 1.0             met
-R7       core_op        tt       vds_diff_mv      0.02077  within 1.0             met
+R7       core_op        tt       vds_diff_mv      0.02034  within 1.0             met
 R9       tail_op        ss_cold  input_margin_mv  547.4    above 0                met
-R10      core_op        ss_hot   v_low            0.5254   between 0 and v_limit  met
-R10      core_op        ff_cold  v_high           0.07821  above 0                met
+R10      core_op        ss_hot   v_low            0.5259   between 0 and v_limit  met
+R10      core_op        ff_cold  v_high           0.07814  above 0                met
 =======  =============  =======  ===============  =======  =====================  ======
 
 .. review runs end

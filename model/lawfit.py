@@ -11,6 +11,7 @@ import numpy as np
 CONTROL_RANGE_V = 0.5   # VCTL - VMID at either end of the control range
 END_TOLERANCE_V = 2e-3  # a sweep must reach each end within this
 MIN_POINTS = 5
+FALLING_DB = 1.0        # a fitted line that falls by more than this is a flipped sweep
 
 
 class LawError(ValueError):
@@ -64,8 +65,10 @@ def fit_law(control, gain_db):
     if control[-1] < CONTROL_RANGE_V - END_TOLERANCE_V:
         raise LawError(f"the sweep ends at VMID {control[-1]:+.3f} V, short of VMID + {CONTROL_RANGE_V} V")
 
+    # A sweep whose line falls is flipped (swapped outputs or control), so it is
+    # refused. A flat law is a dead channel and is reported with its span.
     slope, intercept = np.polyfit(control, gain_db, 1)
-    if slope <= 0:
+    if slope * 2 * CONTROL_RANGE_V < -FALLING_DB:
         raise LawError(f"the gain falls with VCTL ({slope:.2f} dB/V); it must rise")
 
     # span between the ends of the control range

@@ -69,6 +69,14 @@ def test_unequal_errors_in_both_orders(tmp_path):
             assert intercept == pytest.approx(-1, abs=1e-9)
 
 
+def test_flat_law_is_reported_not_refused(tmp_path):
+    control = np.linspace(-0.5, 0.5, 21)
+    gain_db = 3.0 - 0.3 * control + 0.05 * np.cos(20 * control)
+    result = run_script(write_sweep(tmp_path / "law.txt", control, gain_db))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["span_db"] < 0
+
+
 def test_span_uses_the_range_ends_not_the_sweep_ends():
     control = np.linspace(-0.6, 0.6, 25)
     gain_db = 17 * control

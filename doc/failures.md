@@ -45,3 +45,21 @@ Fix: a PMOS common-source second stage at the same current density as the mirror
 Cause: loads wide enough for weak inversion would leave only about 0.35 V across the PMOS current sources at ff_hot, so the loads are at W/L = 1 and sit in moderate inversion. The gain is about 6 dB above (n_p/n_n)·IT/(2·IL) at every corner (cell_ac).
 
 Fix: none needed for the law, because the gain is still proportional to IT and the offset is a constant in dB. The mid gain is about +7.7 dB at tt (law, tt).
+
+## Law error over 1 dB at ff_cold with mismatch
+
+Cause: in the first full run with 20 mismatch samples at each corner, the law error reached 1.13 dB at ff_cold (wide mode, sample 16) and 1.11 dB in low-power mode, against the specification's 1.0 dB, while the nominal error there is 0.50 dB. The saturated pair M3/M4 of pexp_core was 4u x 4u, so its threshold offset had a sigma of 2.5 mV between the two devices, and the law sees that offset as a difference between the drain voltages of M1 and M2 (about 0.08 dB per mV). In block runs on the three worst ff_cold samples, quadrupling the area of M3/M4 cut their error from 1.13, 1.06 and 1.02 dB to 0.94, 0.73 and 0.61 dB, while larger tail sinks in vi_ctrl or a larger OTA input stage in vi_tail moved it by less than 0.2 dB either way.
+
+Fix: M3 and M4 are 10u x 10u. The worst law error over 20 samples at every corner is now 0.90 dB in wide mode and 0.88 dB in low-power mode, both at ff_cold (`signoff sim signoff/lithe_gain.toml law law_low_power`, schematic).
+
+## Law testbench points that sat apart from the sweep
+
+Cause: at ss_cold, mismatch sample 6, the first point of the law sweep read 7 dB below its neighbours, and the law error 5.3 dB. That first operating point is found from scratch at the bottom of the control range, where VEXP is near 45 mV, and it came out 0.7 mV away from the operating point that the sweep reaches at the same control voltage. Starting the sweep one step lower instead ended that sample with no operating point at all.
+
+Fix: the law is taken from two DC sweeps that start at mid control, one step past VMID, and run outward, and the first step of each is dropped.
+
+## Planted M4 fault read as an error, not a miss
+
+Cause: with M4's diode connection drawn on M3 the law is flat, and the line fit refused every sweep whose slope was not positive. Three of the five corners then gave no value, so the row gain_span had an error in place of a miss and the fault did not count as caught.
+
+Fix: the line fit now refuses only a sweep whose line falls by more than 1 dB over the control range, which is a flipped sweep, and reports a flat law with its span. The planted fault now reads a span between -0.86 and -0.03 dB at the five corners. The law testbench takes the magnitude of the incremental gain, as an AC analysis would.
