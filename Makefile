@@ -13,7 +13,7 @@ all: law
 
 # gain against VCTL at one corner, fitted
 law:
-	$(SIGNOFF) sim $(CONFIG) law --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) law --corner $(CORNER) --samples 0
 	@cat build/signoff/lithe_gain.sim.law/spec/law/$(CORNER)/law.txt
 
 # any bench at one corner: make bench BENCH=bandwidth CORNER=ss_hot

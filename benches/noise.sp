@@ -8,8 +8,9 @@ alter vctl dc = 0.5
 
 * Vinp drives INP and, through Einn, INN in antiphase, so one volt on vinp is two
 * volts differential and the noise referred to vinp is half the differential figure.
+* The AC drive of 0.5 V on vinp is 1 V differential, so gain is the differential gain.
 ac lin 1 10k 10k
-let gain = db(v(outp) - v(outn)) - db(2)
+let gain = db(v(outp) - v(outn))
 noise v(outp, outn) vinp dec 20 1k 1meg 1
 setplot noise2
 let input_uvrms = 2*inoise_total*1e6

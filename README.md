@@ -21,9 +21,27 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated by `signoff run signoff/lithe_gain.toml` on this machine. The worst corner is named. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built, so none is from the model.
+Every figure below is from the schematic, with estimated wire loads, from one `signoff run signoff/lithe_gain.toml` in a clean clone on this machine (the run that `.ci/run` makes). The worst corner is named. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built, so none is from the model.
 
-RESULTS_TABLE
+| row | limit | tt | worst, where | status |
+|---|---|---|---|---|
+| gain_span, law.span_db | at least 14 dB | 16.67 dB | 14.64 dB, ss_hot | met |
+| law_error, law.error_db, 20 mismatch samples a corner | at most 1.0 dB | 0.50 dB (nominal 0.30) | 0.90 dB, ff_cold sample 16 | met |
+| gain_span_low_power, law_low_power.span_db | at least 14 dB | 16.80 dB | 14.72 dB, ss_hot | met |
+| law_error_low_power, law_low_power.error_db, 20 mismatch samples a corner | at most 1.0 dB | 0.48 dB (nominal 0.29) | 0.88 dB, ff_cold sample 16 | met |
+| bandwidth_wide, bandwidth.wide_mhz | at least 1.5 MHz | 2.57 MHz | 2.18 MHz, ss_hot | met |
+| bandwidth_low_power, bandwidth.low_power_khz | at least 300 kHz | 749 kHz | 626 kHz, ss_hot | met |
+| noise, noise.input_uvrms | at most 100 uVrms | 20.9 uVrms | 30.2 uVrms, ss_hot | met |
+| power, power.wide_uw | at most 170 uW | 89.8 uW | (typical only) | met |
+| ota_stability, loop.phase_margin_deg | at least 60 deg | 80.6 deg | 73.1 deg, ff_hot | met |
+| startup, startup.settle_us | at most 100 us | 13.4 us | 15.6 us, ff_hot | met |
+| function_typical, chain.span_db | at least 14 dB | 16.67 dB | (typical only) | met |
+| function_corners, chain.span_db | at least 14 dB | 16.67 dB | 14.64 dB, ss_hot | met |
+| mode_step, modes.step_db (stretch) | at most 0.5 dB | 0.16 dB | 0.25 dB, ff_cold | met |
+| thd, thd.thd_db (stretch) | at most -40 dB | -53.6 dB at 99.4 mVpp | -32.3 dB, ss_cold | missed at ss_cold |
+| model_agreement, model.agreement_db | at most 0.4 dB | no figure | no figure | open: the model is not built |
+
+The mid gain is +7.7 dB at tt, and the gain at maximum control is +15.9 dB. The THD stretch row is missed at ss_cold only, where the output reaches 93 mVpp of the 100 mVpp asked (the input is capped at 200 mVpp) and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.77 to 1.16 MHz in wide mode, and M4's diode connection drawn on M3 reads a span of -0.86 to -0.03 dB, both at every corner.
 
 ## Ports
 
@@ -70,7 +88,7 @@ The project needs `signoff`, the machine's sign-off command, and IHP SG13G2 unde
 
 signoff/pending lists what is open: the model and its row model_agreement, the drawn pexp_core and vi_tail, the layout fault and the model fault that come with them, and the datasheet.
 
-CI_TIME
+The whole of `.ci/run` took 12 minutes on this machine's 8 cores, of which `signoff run` took 11.7 minutes (89 CPU-minutes). The 210 mismatch runs of the two law testbenches are the largest item. On a 2-core machine it should take about 45 minutes.
 
 ## Documents
 
