@@ -14,23 +14,20 @@ XRsource drive vexp 0 rppd w=1u l=770u ; core output resistance
 
 Xtail vddtail 0 nbias vexp psrc ntail vi_tail
 
-* GAIN CELL STAND-IN
-* Four PSRC units and four NTAIL units load the lines until the gain cell is connected.
-* One PSRC unit has its drain held at PSRC, so it carries exactly IE/2.
+* NEXT STAGE
+* The gain cell in wide mode loads PSRC and NTAIL, with its buffer and 1 pF loads.
+* One more PSRC unit has its drain held at PSRC, so it carries exactly IE/2.
 Eprobe probe_drive 0 psrc 0 1
 Vprobe probe probe_drive 0
 XMprobe probe psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource1 cell_out psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource2 cell_out psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource3 cell_out psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XRout_top vdd cell_out 0 rppd w=2u l=80u
-XRout_bottom cell_out 0 0 rppd w=2u l=180u
-XMleg1 cell_tail ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMleg2 cell_tail ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMleg3 cell_tail ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMleg4 cell_tail ntail 0 0 sg13_hv_nmos w=2u l=4u
-XRtail_top vdd cell_tail 0 rppd w=2u l=240u
-XRtail_bottom cell_tail 0 0 rppd w=2u l=70u
+Vmid mid 0 {vdd/2}
+Rinp mid inp 1k
+Rinn mid inn 1k
+Rspeed vdd speed 1k
+Xcell vdd 0 inp inn gp gn ntail psrc nbias speed gain_cell
+Xbuf vdd 0 gp gn outp outn nbias speed out_buf
+Cloadp outp 0 1p
+Cloadn outn 0 1p
 
 .option method=gear reltol=1e-4
 
