@@ -6,7 +6,7 @@ Each entry is a failure met while building the channel, with its cause and its f
 
 Cause: the first law testbench ran an AC analysis at each of 21 control points. Every AC analysis starts its operating point afresh, and direct Newton iteration does not converge on the whole channel, so each of the 21 points fell back to gmin stepping, about 2.4 s each at tt. With 20 mismatch samples at five corners the row alone needed about 85 CPU-minutes.
 
-Fix: the law is taken from DC sweeps of VCTL with the differential input at -0.5 mV and +0.5 mV, so each operating point starts from the last one. A run now takes 10 to 20 s. Each run still makes one AC analysis at mid control and prints ac_check_db, the 10 kHz gain less the incremental gain: 7e-5 dB at tt, and at most 0.006 dB in magnitude over every corner and mismatch sample of the law testbenches (`signoff run signoff/lithe_gain.toml`, clean clone).
+Fix: the law is taken from DC sweeps of VCTL with the differential input at -0.5 mV and +0.5 mV, so each operating point starts from the last one. A run now takes 10 to 20 s. Each run still makes one AC analysis at mid control and prints ac_check_db, the 10 kHz gain less the incremental gain: 7e-5 dB at tt, and at most 0.004 dB in magnitude over every corner and mismatch sample of the law testbenches (`signoff run signoff/lithe_gain.toml`, clean clone).
 
 ## Startup testbench stopped with "timestep too small" at node ibias
 
