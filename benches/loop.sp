@@ -34,87 +34,54 @@ Cloadn outn 0 1p
 .control
 set num_threads=1
 
-* T = H/(1 - H) with H = v(rt)/v(vexp), exact for this unity-feedback loop
-* low: VEXP = 0.04 V
-alter vexp dc = 0.04
-op
-let ie_low = 2e6*i(vprobe)
-echo "ie_low_ua = $&ie_low"
-ac dec 40 10 1g
-let hloop = v(xtail.rt)/v(vexp)
-let tloop = hloop/(1 - hloop)
-let tdb = db(tloop)
-let tphase = 180/pi*cph(tloop)
-let fc_low_hz = -1
-let phase_low_deg = -1000
-meas ac fc_low_hz when tdb=0 fall=1
-meas ac phase_low_deg find tphase at=fc_low_hz
-let pm_low = 180 + phase_low_deg
-if fc_low_hz < 0
-  let pm_low = -1e6
+* T = H/(1 - H) with H = v(rt)/v(vexp), exact for this unity-feedback loop.
+* VEXP of 0.04, 0.15 and 0.70 V gives the lowest, middle and highest IE.
+* A crossover or phase that is not found leaves the preset value, which prints
+* a margin of -1e6.
+setplot new
+set resultplot = $curplot
+let level = vector(3)
+let level[0] = 0.04
+let level[1] = 0.15
+let level[2] = 0.70
+let ie_ua = vector(3)
+let margin = vector(3)
+let index = 0
+while index < 3
+  alter vexp dc = level[index]
+  op
+  let ie = 2e6*i(vprobe)
+  set ie_text = "$&ie"
+  ac dec 40 10 1g
+  let hloop = v(xtail.rt)/v(vexp)
+  let tloop = hloop/(1 - hloop)
+  let tdb = db(tloop)
+  let tphase = 180/pi*cph(tloop)
+  let crossover = -1
+  let phase = -1000
+  meas ac crossover when tdb=0 fall=1
+  meas ac phase find tphase at=crossover
+  let point = 180 + phase
+  if crossover < 0
+    let point = -1e6
+  end
+  if phase < -900
+    let point = -1e6
+  end
+  set margin_text = "$&point"
+  setplot $resultplot
+  let ie_ua[index] = $ie_text
+  let margin[index] = $margin_text
+  let index = index + 1
 end
-if phase_low_deg < -900
-  let pm_low = -1e6
-end
-echo "pm_low = $&pm_low"
-set pm_low = "$&pm_low"
 
-* mid: VEXP = 0.15 V
-alter vexp dc = 0.15
-op
-let ie_mid = 2e6*i(vprobe)
-echo "ie_mid_ua = $&ie_mid"
-ac dec 40 10 1g
-let hloop = v(xtail.rt)/v(vexp)
-let tloop = hloop/(1 - hloop)
-let tdb = db(tloop)
-let tphase = 180/pi*cph(tloop)
-let fc_mid_hz = -1
-let phase_mid_deg = -1000
-meas ac fc_mid_hz when tdb=0 fall=1
-meas ac phase_mid_deg find tphase at=fc_mid_hz
-let pm_mid = 180 + phase_mid_deg
-if fc_mid_hz < 0
-  let pm_mid = -1e6
-end
-if phase_mid_deg < -900
-  let pm_mid = -1e6
-end
-echo "pm_mid = $&pm_mid"
-set pm_mid = "$&pm_mid"
-
-* high: VEXP = 0.70 V
-alter vexp dc = 0.70
-op
-let ie_high = 2e6*i(vprobe)
-echo "ie_high_ua = $&ie_high"
-ac dec 40 10 1g
-let hloop = v(xtail.rt)/v(vexp)
-let tloop = hloop/(1 - hloop)
-let tdb = db(tloop)
-let tphase = 180/pi*cph(tloop)
-let fc_high_hz = -1
-let phase_high_deg = -1000
-meas ac fc_high_hz when tdb=0 fall=1
-meas ac phase_high_deg find tphase at=fc_high_hz
-let pm_high = 180 + phase_high_deg
-if fc_high_hz < 0
-  let pm_high = -1e6
-end
-if phase_high_deg < -900
-  let pm_high = -1e6
-end
-echo "pm_high = $&pm_high"
-set pm_high = "$&pm_high"
-
-* WORST OF THE THREE
-let worst = $pm_low
-if $pm_mid < worst
-  let worst = $pm_mid
-end
-if $pm_high < worst
-  let worst = $pm_high
-end
-echo "phase_margin_deg = $&worst"
+setplot $resultplot
+print level ie_ua margin
+let ie_low_ua = ie_ua[0]
+let ie_high_ua = ie_ua[2]
+let phase_margin_deg = vecmin(margin)
+echo "ie_low_ua = $&ie_low_ua"
+echo "ie_high_ua = $&ie_high_ua"
+echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

@@ -33,8 +33,6 @@ reset
 op
 let ie_dc = v(xdut.xtail.rt)
 set ie_dc_text = "$&ie_dc"
-let settle = 0
-let worst_final = 0
 
 * 10 us RAMP
 alterparam settled=0
