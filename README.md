@@ -88,7 +88,7 @@ The project needs `signoff`, the machine's sign-off command, and IHP SG13G2 unde
 
 signoff/pending lists what is open: the model and its row model_agreement, the drawn pexp_core and vi_tail, the layout fault and the model fault that come with them, and the datasheet.
 
-The whole of `.ci/run` took 12.6 minutes on this machine's 8 cores, of which `make test` took 12.3 minutes (94 CPU-minutes). The 210 mismatch runs of the two law testbenches are the largest item. On a 2-core machine it should take about 45 minutes.
+The whole of `.ci/run` took 12.6 minutes on this machine's 8 cores, of which `make test` took 12.3 minutes (94 CPU-minutes). The 210 mismatch runs of the two law testbenches are the largest item. On a 2-core machine it would take about 45 minutes, an estimate from that CPU time that was not run.
 
 ## Documents
 
