@@ -63,3 +63,9 @@ Fix: the law is taken from two DC sweeps that start at mid control, one step pas
 Cause: with M4's diode connection drawn on M3 the law is flat, and the line fit refused every sweep whose slope was not positive. Three of the five corners then gave no value, so the row gain_span had an error in place of a miss and the fault did not count as caught.
 
 Fix: the line fit now refuses only a sweep whose line falls by more than 1 dB over the control range, which is a flipped sweep, and reports a flat law with its span. The planted fault now reads a span between -0.86 and -0.03 dB at the five corners. The law testbench takes the magnitude of the incremental gain, as an AC analysis would.
+
+## THD stretch row missed at ss_cold (open)
+
+Cause: at ss_cold the gain at mid control is too low for 100 mVpp out with the testbench's 200 mVpp input cap, so the output reaches 93 mVpp, and the gain cell's loads are not at the mid-gain point where its tanh and the loads' logarithm cancel. The THD there is -32.3 dB against the stretch goal of -40 dB, while the other corners read -49 to -54 dB (`signoff run signoff/lithe_gain.toml`, clean clone). The design review expected this (R11).
+
+Fix: none attempted yet. The row is a stretch row and gates nothing, and its miss is printed by every sign-off run.
