@@ -1,5 +1,5 @@
-.subckt pexp_core VDD VSS IP IX VEXP
-* IP and VEXP are one net. Every device here uses IP, and the level above must tie VEXP to the same net.
+.subckt pexp_core VDD VSS VEXP IX
+* The IP current of vi_ctrl enters at VEXP, the drain of M2.
 * IX is the converter node G2.
 
 * CONVERTER
@@ -28,14 +28,14 @@ XM8RD m8rc VSS g1 g1 sg13_hv_pmos w=1.5u l=10u ; copy of M8
 * W/L = 1.65/20 puts VEXP at 0.17 V at mid control at tt (vi_ctrl_sweep, schematic), so VEXP stays above 40 mV at ss_cold.
 XM1A d1 g1 m1 VSS sg13_hv_nmos w=1.65u l=10u ; reference triode, drain segment
 XM1B m1 g1 VSS VSS sg13_hv_nmos w=1.65u l=10u ; reference triode, source segment
-XM2A IP IX m2 VSS sg13_hv_nmos w=1.65u l=10u ; output triode, drain segment
+XM2A VEXP IX m2 VSS sg13_hv_nmos w=1.65u l=10u ; output triode, drain segment
 XM2B m2 IX VSS VSS sg13_hv_nmos w=1.65u l=10u ; output triode, source segment
 
 * SATURATED PAIR AND CASCODES
 * M4C stacks a diode on M4 whose voltage is the gate of the cascode M3C, so M3 sees the drain voltage of M4.
 XM3 d3 g34 d1 VSS sg13_hv_nmos w=10u l=10u ; matched to M4; 100 um2 holds its VT offset to 1 mV, which the law sees as VDS1 - VDS2
 XM3C g56 cas d3 VSS sg13_hv_nmos w=4u l=4u ; holds M3 drain at g34
-XM4 g34 g34 IP VSS sg13_hv_nmos w=10u l=10u ; diode, sets VDS2 = VDS1, same size as M3
+XM4 g34 g34 VEXP VSS sg13_hv_nmos w=10u l=10u ; diode, sets VDS2 = VDS1, same size as M3
 XM4C cas cas g34 VSS sg13_hv_nmos w=4u l=4u ; dummy diode, copy of M3C
 
 * PMOS MIRROR
@@ -64,5 +64,5 @@ Cwg34 g34 VSS 5f
 Cwcas cas VSS 5f
 Cwg56 g56 VSS 5f
 Cwsense sense VSS 2f
-Cwip IP VSS 5f
+Cwvexp VEXP VSS 5f
 .ends pexp_core

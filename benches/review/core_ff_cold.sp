@@ -13,7 +13,7 @@ Rctl ctl_source vctl 10k
 
 * BLOCKS
 Xctrl vdd 0 ibias vmid vctl vexp ix nbias vi_ctrl
-Xcore vdd 0 vexp ix vexp pexp_core
+Xcore vdd 0 vexp ix pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

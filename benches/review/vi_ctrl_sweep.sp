@@ -17,7 +17,7 @@ Rctl ctl_source vctl 10k
 Xctrl vdd_ctrl 0 ibias vmid vctl ip_out ix_out nbias vi_ctrl
 Vip ip_out vexp 0
 Vix ix_out ix 0
-Xcore vdd_core 0 vexp ix vexp pexp_core
+Xcore vdd_core 0 vexp ix pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 
