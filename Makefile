@@ -2,12 +2,14 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+KLAYOUT ?= klayout
 CONFIG := signoff/lithe_gain.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-REVIEW := review/review.toml
 CORNER ?= tt
+DRAWN := pexp_core vi_tail
+GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff review clean
+.PHONY: all law bench test pytest signoff layout review spread clean
 
 all: law
 
@@ -20,7 +22,7 @@ law:
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -28,9 +30,21 @@ pytest:
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
-# the runs that the design review's serious findings name, recorded in doc/
+# drawn blocks, from the kit's PCells
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$$(mktemp -d) \
+		$(KLAYOUT) -zz -rd output=$@ -r $<
+
+# the block runs named by the design review, each a row of its own configuration
 review:
-	$(PYTHON) review/record.py $(REVIEW) doc/design_review.rst
+	$(SIGNOFF) run signoff/lithe_gain_review.toml
+
+# law figures on a wide mismatch draw, recorded in doc/mismatch.md
+spread:
+	$(PYTHON) model/spread.py --samples 100 --seed 7 doc/mismatch.md
 
 clean:
 	rm -rf build
