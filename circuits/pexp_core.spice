@@ -54,15 +54,4 @@ XMREFC mref2 g1 mref3 VDD sg13_hv_pmos w=0.4u l=10u ; reference
 XMREFD mref3 g1 VDD VDD sg13_hv_pmos w=0.4u l=10u ; reference
 XMSENSE sense g34 VSS VSS sg13_hv_nmos w=4u l=4u ; loop-current sense, copy of M4 without body effect
 XMSTART g56 sense VSS VSS sg13_hv_nmos w=0.5u l=10u ; start-up pull, off at VGS near 0
-
-* estimated wire load
-Cwg1 g1 VSS 5f
-Cwix IX VSS 5f
-Cwd1 d1 VSS 3f
-Cwd3 d3 VSS 3f
-Cwg34 g34 VSS 5f
-Cwcas cas VSS 5f
-Cwg56 g56 VSS 5f
-Cwsense sense VSS 2f
-Cwvexp VEXP VSS 5f
 .ends pexp_core
