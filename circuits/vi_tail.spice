@@ -26,7 +26,10 @@ XMP2 gate stage1 VDD VDD sg13_hv_pmos w=6u l=2u ; 0.3 uA common source
 XMN2 gate NBIAS VSS VSS sg13_hv_nmos w=0.6u l=4u ; 0.3 uA load
 * The nulling resistor is well above 1/gm of the second stage, which puts the Miller zero
 * in the left half plane, above the crossover at every corner and IE.
-XRZ gate null VSS rppd w=0.5u l=400u ; about 210 kOhm
+XRZ1 gate zero1 VSS rppd w=0.5u l=100u ; about 210 kOhm in four equal segments
+XRZ2 zero1 zero2 VSS rppd w=0.5u l=100u ; nulling resistor segment
+XRZ3 zero2 zero3 VSS rppd w=0.5u l=100u ; nulling resistor segment
+XRZ4 zero3 null VSS rppd w=0.5u l=100u ; nulling resistor segment
 XCC null stage1 cap_cmim w=18u l=18u ; about 0.5 pF Miller capacitor
 
 * FOLLOWER AND RT
@@ -53,19 +56,4 @@ XMN NTAIL NTAIL VSS VSS sg13_hv_nmos w=2u l=4u ; NTAIL reference, one unit
 XMRD replica replica VDD VDD sg13_hv_pmos w=0.5u l=4u ; PSRC replica at IE/8
 XMRK cascode cascode replica VDD sg13_hv_pmos w=1u l=1u ; one eighth of the cascode
 XMRS cascode NTAIL VSS VSS sg13_hv_nmos w=0.5u l=8u ; sinks about IE/8
-
-* WIRE LOADS
-Cwtail tail VSS 3f ; estimated wire load
-Cwfoldp fold_p VSS 3f ; estimated wire load
-Cwfoldn fold_n VSS 3f ; estimated wire load
-Cwstage1 stage1 VSS 4f ; estimated wire load
-Cwmirror mirror VSS 3f ; estimated wire load
-Cwgate gate VSS 4f ; estimated wire load
-Cwnull null VSS 2f ; estimated wire load
-Cwrt rt VSS 5f ; estimated wire load
-Cwpbias pbias VSS 4f ; estimated wire load
-Cwcbias cbias VSS 3f ; estimated wire load
-Cwcopy copy VSS 2f ; estimated wire load
-Cwcascode cascode VSS 3f ; estimated wire load
-Cwreplica replica VSS 2f ; estimated wire load
 .ends vi_tail
