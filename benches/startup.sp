@@ -32,7 +32,9 @@ alterparam settled=1
 reset
 op
 let ie_dc = v(xdut.xtail.rt)
+let dc_vgs = v(xdut.xcore.g34) - v(xdut.vexp)
 set ie_dc_text = "$&ie_dc"
+set dc_vgs_text = "$&dc_vgs"
 
 * 10 us RAMP
 alterparam settled=0
@@ -53,8 +55,11 @@ if common_last_fast > ie_last_fast
   let fast_settle = common_last_fast - release
 end
 let fast_final = abs(ie_final/$ie_dc_text - 1)
+let vgs = v(xdut.xcore.g34) - v(xdut.vexp)
+let fast_vgs = vgs[length(vgs) - 1]
 set fast_text = "$&fast_settle"
 set fast_final_text = "$&fast_final"
+set fast_vgs_text = "$&fast_vgs"
 
 * 1 ms RAMP
 alterparam ramp=1m
@@ -74,6 +79,8 @@ if common_last_slow > ie_last_slow
   let slow_settle = common_last_slow - release
 end
 let slow_final = abs(ie_final/$ie_dc_text - 1)
+let vgs = v(xdut.xcore.g34) - v(xdut.vexp)
+let slow_vgs = vgs[length(vgs) - 1]
 
 * WORST CASE, NO START COUNTED AS 1e6
 let fast_us = $fast_text*1e6
@@ -88,10 +95,30 @@ end
 if slow_final > 0.05
   let settle_us = 1e6
 end
+
+* DEAD CORE COUNTED AS 1e6
+* With no current in the M3, M5, M6, M4 loop, the diode M4 has its gate at VEXP. A dead
+* reference would match a dead final state, so the reference is checked as well.
+let dc_loop_vgs = $dc_vgs_text
+let fast_loop_vgs = $fast_vgs_text
+let slow_loop_vgs = slow_vgs
+if dc_loop_vgs < 0.3
+  let settle_us = 1e6
+end
+if fast_loop_vgs < 0.3
+  let settle_us = 1e6
+end
+if slow_loop_vgs < 0.3
+  let settle_us = 1e6
+end
+
 echo "fast_ramp_us = $&fast_us"
 echo "slow_ramp_us = $&slow_us"
 echo "final_error_fast = $fast_final_text"
 echo "final_error_slow = $&slow_final"
+echo "dc_loop_vgs = $&dc_loop_vgs"
+echo "fast_loop_vgs = $&fast_loop_vgs"
+echo "slow_loop_vgs = $&slow_loop_vgs"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -37,7 +37,7 @@ let vds_diff_mv = 1e6
 let vds_diff_low_mv = 1e6
 let vds_diff_high_mv = 1e6
 let v_low = 1e6
-let v_high = 1e6
+let v_high = -1e6
 if length(d1) = 3
   let vds1_mv = 1000 * d1[1]
   let vds2_mv = 1000 * d2[1]
@@ -75,6 +75,13 @@ if best > 0
   let v_limit = 0.7 * ($supply_text / 2 - vtp)
 end
 
+* SWING MARGIN
+* A failed v_low reads 1e6 and turns the margin negative, and a failed v_limit gives -1e6.
+let v_margin = -1e6
+if v_limit < 1e5
+  let v_margin = v_limit - $v_low_text
+end
+
 echo "vds1_mv = $vds1_text"
 echo "vds2_mv = $vds2_text"
 echo "vds_diff_mv = $diff_text"
@@ -83,5 +90,6 @@ echo "vds_diff_high_mv = $diff_high_text"
 echo "v_low = $v_low_text"
 echo "v_high = $v_high_text"
 echo "v_limit = $&v_limit"
+echo "v_margin = $&v_margin"
 .endc
 .end

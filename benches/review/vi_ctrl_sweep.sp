@@ -42,7 +42,7 @@ let icore = i(Vsupply_core)
 
 * defaults stand when a measure fails
 let x_low = 1e6
-let x_high = 1e6
+let x_high = -1e6
 let tail_at_low = 1e6
 let vexp_low = 1e6
 let vexp_mid = 1e6
@@ -57,7 +57,7 @@ meas dc vexp_mid find v(vexp) at=0
 meas dc vexp_high find v(vexp) at=0.5
 meas dc ictrl_high find ictrl at=0.5
 meas dc icore_high find icore at=0.5
-let vds_tail_min_mv = 1e6
+let vds_tail_min_mv = -1e6
 if tail_at_low < 1e5
   let vds_tail_min_mv = 1000 * tail_at_low
 end
