@@ -11,11 +11,11 @@ XM1 GN INP tail VSS sg13_hv_nmos w=10u l=1u m=40 ; INP on GN makes GP the non-in
 XM2 GP INN tail VSS sg13_hv_nmos w=10u l=1u m=40
 
 * TAIL LEGS
-* one NTAIL unit per leg copies IE
-XMtail0 tail_leg0 NTAIL VSS VSS sg13_hv_nmos w=2u l=4u
-XMtail1 tail_leg1 NTAIL VSS VSS sg13_hv_nmos w=2u l=4u
-XMtail2 tail_leg2 NTAIL VSS VSS sg13_hv_nmos w=2u l=4u
-XMtail3 tail_leg3 NTAIL VSS VSS sg13_hv_nmos w=2u l=4u
+* one NTAIL unit per leg copies IE, 32 um2 for a 0.4 % copy sigma
+XMtail0 tail_leg0 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
+XMtail1 tail_leg1 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
+XMtail2 tail_leg2 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
+XMtail3 tail_leg3 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
 * minimum-length switches, leg 0 always on to match
 XMtail_switch0 tail VDD tail_leg0 VSS sg13_hv_nmos w=2u l=0.45u
 XMtail_switch1 tail SPEED tail_leg1 VSS sg13_hv_nmos w=2u l=0.45u
@@ -24,10 +24,10 @@ XMtail_switch3 tail SPEED tail_leg3 VSS sg13_hv_nmos w=2u l=0.45u
 
 * SOURCES ON GP
 * one PSRC unit per leg copies IE/2
-XMsource_gp0 source_gp0 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gp1 source_gp1 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gp2 source_gp2 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gp3 source_gp3 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
+XMsource_gp0 source_gp0 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gp1 source_gp1 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gp2 source_gp2 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gp3 source_gp3 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
 * minimum-length switches, leg 0 always on to match
 XMsource_switch_gp0 GP VSS source_gp0 VDD sg13_hv_pmos w=2u l=0.4u
 XMsource_switch_gp1 GP speed_n source_gp1 VDD sg13_hv_pmos w=2u l=0.4u
@@ -74,10 +74,10 @@ XMsink_switch_gp3 GP SPEED sink_gp3 VSS sg13_hv_nmos w=2u l=0.45u
 
 * SOURCES ON GN
 * one PSRC unit per leg copies IE/2
-XMsource_gn0 source_gn0 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gn1 source_gn1 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gn2 source_gn2 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
-XMsource_gn3 source_gn3 PSRC VDD VDD sg13_hv_pmos w=2u l=4u
+XMsource_gn0 source_gn0 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gn1 source_gn1 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gn2 source_gn2 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
+XMsource_gn3 source_gn3 PSRC VDD VDD sg13_hv_pmos w=4u l=8u
 * minimum-length switches, leg 0 always on to match
 XMsource_switch_gn0 GN VSS source_gn0 VDD sg13_hv_pmos w=2u l=0.4u
 XMsource_switch_gn1 GN speed_n source_gn1 VDD sg13_hv_pmos w=2u l=0.4u

@@ -33,9 +33,11 @@ XM2B m2 IX VSS VSS sg13_hv_nmos w=1.65u l=10u ; output triode, source segment
 
 * SATURATED PAIR AND CASCODES
 * M4C stacks a diode on M4 whose voltage is the gate of the cascode M3C, so M3 sees the drain voltage of M4.
-XM3 d3 g34 d1 VSS sg13_hv_nmos w=10u l=10u ; matched to M4; 100 um2 holds its VT offset to 1 mV, which the law sees as VDS1 - VDS2
+XM3A d3 g34 m3 VSS sg13_hv_nmos w=20u l=10u ; matched to M4; 400 um2 holds the pair's VT offset to 0.5 mV, which the law sees as VDS1 - VDS2
+XM3B m3 g34 d1 VSS sg13_hv_nmos w=20u l=10u ; M3 source segment
 XM3C g56 cas d3 VSS sg13_hv_nmos w=4u l=4u ; holds M3 drain at g34
-XM4 g34 g34 VEXP VSS sg13_hv_nmos w=10u l=10u ; diode, sets VDS2 = VDS1, same size as M3
+XM4A g34 g34 m4 VSS sg13_hv_nmos w=20u l=10u ; diode, sets VDS2 = VDS1, same size as M3
+XM4B m4 g34 VEXP VSS sg13_hv_nmos w=20u l=10u ; M4 source segment
 XM4C cas cas g34 VSS sg13_hv_nmos w=4u l=4u ; dummy diode, copy of M3C
 
 * PMOS MIRROR

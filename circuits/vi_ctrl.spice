@@ -1,14 +1,19 @@
 .subckt vi_ctrl VDD VSS IBIAS VMID VCTL IP IX NBIAS
 * RD length, 3000 squares, final value set on the law bench
-.param rd_length=1500u
+.param rd_length=1400u
 
 * BIAS MASTER
 XRIN IBIAS NBIAS VSS rppd w=1u l=4u ; pin resistor, about 1 kOhm, keeps IBIAS and NBIAS separate nets
-XMBIAS NBIAS NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; master diode, 1 uA
+* The span scales with Ib, so the master and the tail sinks are the same 128 um2 stack,
+* two 4u x 8u pairs in series. Every other NBIAS copy is a 2u x 4u unit at the same W/L.
+XMBIASA NBIAS NBIAS mbias VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, 1 uA, drain half
+XMBIASB mbias NBIAS VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, source half
 
 * TAIL SINKS
-XMT1 tail_ctl NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; Ib = 1 uA, copy of the master
-XMT2 tail_mid NBIAS VSS VSS sg13_hv_nmos w=2u l=4u ; Ib = 1 uA, copy of the master
+XMT1A tail_ctl NBIAS mt1 VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib = 1 uA, copy of the master stack
+XMT1B mt1 NBIAS VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; tail sink, source half
+XMT2A tail_mid NBIAS mt2 VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib = 1 uA, copy of the master stack
+XMT2B mt2 NBIAS VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; tail sink, source half
 
 * CONTROL PAIR
 * Wide devices keep the pair in weak inversion and the tails above 100 mV at ss_cold.
