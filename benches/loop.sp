@@ -4,7 +4,8 @@ vi_tail loop gain at the lowest, middle and highest IE
 Vdd vdd 0 {vdd}
 Vddtail vddtail 0 {vdd}
 Ibias vdd nbias 1u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=4u ; master diode of vi_ctrl
+XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode of vi_ctrl
+XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
 * VEXP DRIVE
 * The core drives VEXP from 100 to 300 kOhm, so 200 kOhm stands for it. T is taken from the
@@ -19,7 +20,7 @@ Xtail vddtail 0 nbias vexp psrc ntail vi_tail
 * One more PSRC unit has its drain held at PSRC, so it carries exactly IE/2.
 Eprobe probe_drive 0 psrc 0 1
 Vprobe probe probe_drive 0
-XMprobe probe psrc vdd vdd sg13_hv_pmos w=2u l=4u
+XMprobe probe psrc vdd vdd sg13_hv_pmos w=4u l=8u
 Vmid mid 0 {vdd/2}
 Rinp mid inp 1k
 Rinn mid inn 1k

@@ -11,16 +11,17 @@ Vdd_buffer vdd_buffer 0 {vdd}
 
 * NBIAS FIXTURE
 Ibias vdd nbias 1u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=4u
+XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode stack of vi_ctrl
+XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
 * PSRC FIXTURE
 Ipsrc psrc 0 {ie}
-XMpsrc psrc psrc vdd vdd sg13_hv_pmos w=2u l=4u m=2
+XMpsrc psrc psrc vdd vdd sg13_hv_pmos w=4u l=8u m=2
 
 * NTAIL FIXTURE
 * The servo holds the reference drain at VDD/2 - 0.5 V, as the cascode in vi_tail will.
 Intail vdd ntail_drain {ie}
-XMntail ntail_drain ntail 0 0 sg13_hv_nmos w=2u l=4u
+XMntail ntail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
 Vntail_base ntail_base 0 0.9
 Vntail_target ntail_target 0 {vdd/2-0.5}
 Entail ntail ntail_base ntail_drain ntail_target 100

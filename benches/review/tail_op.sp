@@ -5,7 +5,8 @@ Vdd vdd 0 {vdd}
 Vddtail vddtail 0 {vdd}
 Vmid mid 0 {vdd/2}
 Ibias vdd nbias 1u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=4u ; master diode of vi_ctrl
+XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode of vi_ctrl
+XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
 Vexp vexp 0 0.04
 Xtail vddtail 0 nbias vexp psrc ntail vi_tail
@@ -15,10 +16,10 @@ Xtail vddtail 0 nbias vexp psrc ntail vi_tail
 * IE/2 (PSRC) or the NTAIL diode current.
 Epsrc psrc_drive 0 psrc 0 1
 Vpsrc psrc_probe psrc_drive 0
-XMpsrc psrc_probe psrc vdd vdd sg13_hv_pmos w=2u l=4u
+XMpsrc psrc_probe psrc vdd vdd sg13_hv_pmos w=4u l=8u
 Entail ntail_drive 0 ntail 0 1
 Vntail ntail_drive ntail_probe 0
-XMntail ntail_probe ntail 0 0 sg13_hv_nmos w=2u l=4u
+XMntail ntail_probe ntail 0 0 sg13_hv_nmos w=4u l=8u
 
 * TAIL LEG STAND-IN
 * One NTAIL unit under a weak-inversion NMOS with its gate at VDD/2 and its body on VSS, at
@@ -26,7 +27,7 @@ XMntail ntail_probe ntail 0 0 sg13_hv_nmos w=2u l=4u
 * until the gain cell is connected.
 Vleg vdd leg_top 0
 XMpair leg_top mid leg 0 sg13_hv_nmos w=10u l=1u
-XMleg leg ntail 0 0 sg13_hv_nmos w=2u l=4u
+XMleg leg ntail 0 0 sg13_hv_nmos w=4u l=8u
 
 * INPUT PAIR REPLICAS
 * A replica of each input device sees the same gate and source voltages, and its drain

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Record the law figures on a wide mismatch draw, from signoff's own simulations."""
+
+import argparse
+import csv
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/lithe_gain.toml"
+
+# bench, corner where its figures are worst, rows judged on the bench
+DRAWS = [
+    ("law", "ss_hot", ["gain_span", "law_error"]),
+    ("law", "ff_cold", ["gain_span", "law_error"]),
+    ("law_low_power", "ss_hot", ["gain_span_low_power", "law_error_low_power"]),
+    ("law_low_power", "ff_cold", ["gain_span_low_power", "law_error_low_power"]),
+]
+
+
+class SpreadError(RuntimeError):
+    pass
+
+
+def read_limits(config):
+    """Return each row's limit as (kind, value), from the configuration and what it includes."""
+    limits = {}
+    pending = [Path(config)]
+    while pending:
+        path = pending.pop()
+        data = tomllib.loads(path.read_text())
+        if "include" in data:
+            pending.append(ROOT / data["include"])
+        for row in data.get("spec", []):
+            if "min" in row:
+                limits[row["name"]] = ("min", float(row["min"]))
+            elif "max" in row:
+                limits[row["name"]] = ("max", float(row["max"]))
+    return limits
+
+
+def summarise(values, limit):
+    """Mean, sigma, worst and misses of one row's samples against its limit."""
+    if len(values) < 2:
+        raise SpreadError(f"only {len(values)} samples")
+    kind, bound = limit
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    if kind == "min":
+        worst = min(values)
+        misses = sum(value < bound for value in values)
+        edge = mean - 3 * sigma
+    else:
+        worst = max(values)
+        misses = sum(value > bound for value in values)
+        edge = mean + 3 * sigma
+    return mean, sigma, worst, misses, edge
+
+
+def simulate(bench, corner, samples, seed):
+    """Run one bench at one corner on a mismatch draw, and return its folder's values and log."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
+               "--samples", str(samples), "--seed", str(seed)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SpreadError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    folder = Path(f"build/signoff/lithe_gain.sim.{bench}/spec")
+    rows = {}
+    netlists = set()
+    with open(folder / "values.csv", newline="") as handle:
+        for entry in csv.DictReader(handle):
+            if "sample" not in entry["where"]:
+                continue
+            rows.setdefault(entry["row"], []).append(float(entry["value"]))
+            netlists.add(entry["netlist"])
+    verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    return rows, netlists, verdicts
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--samples", type=int, default=100)
+    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("record", help="the Markdown file to write")
+    args = parser.parse_args(argv)
+
+    limits = read_limits(CONFIG)
+    lines = []
+    verdict_lines = []
+    netlists = set()
+    for bench, corner, names in DRAWS:
+        rows, kinds, verdicts = simulate(bench, corner, args.samples, args.seed)
+        netlists |= kinds
+        verdict_lines += [f"- {bench} at {corner}: {line[4:]}" for line in verdicts if "3sigma" in line]
+        for name in names:
+            if name not in rows:
+                raise SpreadError(f"{bench} at {corner} gave no samples of row {name}")
+            mean, sigma, worst, misses, edge = summarise(rows[name], limits[name])
+            kind, bound = limits[name]
+            words = "at least" if kind == "min" else "at most"
+            statistic = "mean - 3 sigma" if kind == "min" else "mean + 3 sigma"
+            lines.append(f"| {name} | {corner} | {words} {bound:g} | {len(rows[name])} | "
+                         f"{mean:.3f} | {sigma:.3f} | {worst:.3f} | {misses} | {statistic} = {edge:.3f} |")
+
+    netlist = ", ".join(sorted(netlists))
+    text = [
+        "# Law figures on a wide mismatch draw",
+        "",
+        "This record is written by `make spread` (model/spread.py), which runs "
+        f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {args.samples} --seed {args.seed}` "
+        "for the law testbenches in both modes at the corner where each figure is worst. "
+        f"The seed differs from the fixed draw of CI. Netlist: {netlist}. "
+        "Figures are in dB, sigma is the sample standard deviation, and a miss is a sample beyond the specification's limit.",
+        "",
+        "| row | corner | limit | samples | mean | sigma | worst | misses | spread |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *lines,
+        "",
+        "signoff's own verdicts on the 3-sigma rows over the same draw:",
+        "",
+        *verdict_lines,
+        "",
+    ]
+    Path(args.record).write_text("\n".join(text))
+    print("\n".join(text))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (SpreadError, OSError, KeyError, ValueError) as error:
+        print(f"spread: {error}", file=sys.stderr)
+        sys.exit(1)
