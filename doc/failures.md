@@ -69,3 +69,21 @@ Fix: the line fit now refuses only a sweep whose line falls by more than 1 dB ov
 Cause: at ss_cold the gain at mid control is too low for 100 mVpp out with the testbench's 200 mVpp input cap, so the output reaches 93 mVpp, and the gain cell's loads are not at the mid-gain point where its tanh and the loads' logarithm cancel. The THD there is -32.3 dB against the stretch goal of -40 dB, while the other corners read -49 to -54 dB (`signoff run signoff/lithe_gain.toml`, clean clone). The design review expected this (R11).
 
 Fix: none attempted yet. The row is a stretch row and gates nothing, and its miss is printed by every sign-off run.
+
+## Gain span and law error with no margin for mismatch
+
+Cause: with mismatch, the span at ss_hot had a sigma of about 0.6 dB against a nominal margin of 0.64 dB, and the law error at ff_cold a sigma of about 0.16 dB on a nominal 0.50 dB. We ran the law testbench with the kit's mismatch switched off (`mm_ok=0`) on every device but one block, and then one group of devices, at a time (30 samples, schematic). At ss_hot the span's sigma was 0.52 dB from vi_tail, 0.33 dB from vi_ctrl, 0.14 dB from gain_cell and 0.12 dB from pexp_core. Within vi_tail the OTA's fold sinks (0.8u x 4u at 1.8 times the input half-current) gave 0.53 dB on their own, so the OTA's input offset, which adds to VEXP of 40 to 70 mV at the bottom of the range, was the largest term. At ff_cold the law error's sigma came from the fold sinks (0.17 dB), M3/M4 and the OTA input pair (0.09 dB each), the vi_ctrl tail sinks (0.07 dB) and the OTA mirror (0.05 dB). The span also scaled with the master diode of IBIAS against the tail sinks, since RD·Ib sets x at the ends of the range.
+
+Fix: the fold sinks are three 6u x 10u segments each, the OTA input pair 16u x 4u, its mirror 8u x 4u, M3 and M4 two 20u x 10u segments each, the copy units of IE in vi_tail and the gain cell 4u x 8u, and the IBIAS master and the two tail sinks the same 128 um2 stack. RD was set again to 1400 um for the larger Ib. On the schematic, 30 samples with seed 11 give a span at ss_hot of 15.08 to 16.18 dB with a mean less 3 sigma of 14.69 dB, and a law error at ff_cold of 0.41 to 0.85 dB with a mean plus 3 sigma of 0.86 dB (`signoff sim signoff/lithe_gain.toml law --schematic --samples 30 --seed 11`). The figures on the extracted core are in doc/mismatch.md.
+
+## OTA phase margin lost to the larger mirror
+
+Cause: with the OTA mirror at 12u x 6u and the second stage at 18u x 6u, the phase margin of the vi_tail loop fell to 38 degrees at ff_hot and 42 degrees at ff_cold (loop testbench, schematic, Miller capacitor of 0.5 pF). The larger input pair alone cost 9 degrees at ff_hot.
+
+Fix: the mirror is 8u x 4u and the second stage 12u x 4u, and the Miller capacitor is 30u x 30u (about 1.4 pF), so the crossover falls to 0.2 to 0.6 MHz, below the mirror pole. The margin is then 72 degrees at ff_hot and 82 degrees at ff_cold on the schematic.
+
+## Span fell when the tail sinks grew
+
+Cause: with the tail sinks of vi_ctrl at 4u x 8u against the 2u x 4u master, Ib rose by about 7 % at the same W/L, and the span at tt fell from 16.7 dB to 15.6 dB (law, schematic). The longer device carries more current at the same gate voltage in these models.
+
+Fix: the master diode and the tail sinks are the same stack of 4u x 8u devices, and RD was set again on the law testbench.
