@@ -3,7 +3,8 @@ vi_tail loop gain at the lowest, middle and highest IE, block alone
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd nbias 1u
-XMbias nbias nbias 0 0 sg13_hv_nmos w=2u l=4u ; master diode of vi_ctrl
+XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode stack of vi_ctrl
+XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
 * VEXP DRIVE
 * The core drives VEXP from 100 to 300 kOhm, so 200 kOhm stands for it. T is taken from the
@@ -18,22 +19,22 @@ Xtail vdd 0 nbias vexp psrc ntail vi_tail
 * Unit 0 reads the copied current, which is IE/2.
 Vsource_drain source_drain 0 1.8
 Vsense sense source_drain 0
-XMsource0 sense psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource1 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource2 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource3 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource4 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource5 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource6 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
-XMsource7 source_drain psrc vdd vdd sg13_hv_pmos w=2u l=4u
+XMsource0 sense psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource1 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource2 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource3 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource4 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource5 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource6 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
+XMsource7 source_drain psrc vdd vdd sg13_hv_pmos w=4u l=8u
 
 * NTAIL LOAD
 * The four tail legs of the gain cell in wide mode, drains held where the pair's tail sits.
 Vtail_drain tail_drain 0 0.9
-XMtail0 tail_drain ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMtail1 tail_drain ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMtail2 tail_drain ntail 0 0 sg13_hv_nmos w=2u l=4u
-XMtail3 tail_drain ntail 0 0 sg13_hv_nmos w=2u l=4u
+XMtail0 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
+XMtail1 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
+XMtail2 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
+XMtail3 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
 
 .option method=gear reltol=1e-4
 

@@ -9,35 +9,44 @@ DEVICES = {
     "XMBC": ("p", "cbias", "pbias", "VDD", 1, 4, 1, 1, 1),
     "XMBD": ("n", "cbias", "cbias", "VSS", 0.5, 10, 1, 1, 1),
     "XMT": ("p", "tail", "pbias", "VDD", 4, 4, 1, 1, 2),
-    "XM1": ("t", "fold_p", "VEXP", "tail", 4, 2, 1, 2, 1),
-    "XM2": ("t", "fold_n", "rt", "tail", 4, 2, 1, 2, 1),
-    "XMS1": ("n", "fold_p", "NBIAS", "VSS", 0.8, 4, 1, 2, 1),
-    "XMS2": ("n", "fold_n", "NBIAS", "VSS", 0.8, 4, 1, 2, 1),
+    "XM1": ("t", "fold_p", "VEXP", "tail", 16, 4, 1, 2, 1),  # two units for the common centroid
+    "XM2": ("t", "fold_n", "rt", "tail", 16, 4, 1, 2, 1),
+    "XMS1A": ("n", "fold_p", "NBIAS", "sink_p1", 6, 10, 1, 1, 1),  # one unit a segment, interleaved
+    "XMS1B": ("n", "sink_p1", "NBIAS", "sink_p2", 6, 10, 1, 1, 1),
+    "XMS1C": ("n", "sink_p2", "NBIAS", "VSS", 6, 10, 1, 1, 1),
+    "XMS2A": ("n", "fold_n", "NBIAS", "sink_n1", 6, 10, 1, 1, 1),
+    "XMS2B": ("n", "sink_n1", "NBIAS", "sink_n2", 6, 10, 1, 1, 1),
+    "XMS2C": ("n", "sink_n2", "NBIAS", "VSS", 6, 10, 1, 1, 1),
     "XMK1": ("n", "stage1", "cbias", "fold_p", 10, 1, 1, 2, 1),
     "XMK2": ("n", "mirror", "cbias", "fold_n", 10, 1, 1, 2, 1),
-    "XML1": ("p", "mirror", "mirror", "VDD", 4, 2, 1, 2, 1),
-    "XML2": ("p", "stage1", "mirror", "VDD", 4, 2, 1, 2, 1),
-    "XMP2": ("p", "gate", "stage1", "VDD", 6, 2, 1, 1, 3),
+    "XML1": ("p", "mirror", "mirror", "VDD", 8, 4, 1, 2, 1),  # two units for the common centroid
+    "XML2": ("p", "stage1", "mirror", "VDD", 8, 4, 1, 2, 1),
+    "XMP2": ("p", "gate", "stage1", "VDD", 12, 4, 1, 1, 3),  # 4u fingers, the mirror's row height
     "XMN2": ("n", "gate", "NBIAS", "VSS", 0.6, 4, 1, 1, 1),
     "XMF": ("n", "PSRC", "gate", "rt", 4, 1, 1, 1, 2),
-    "XMPS": ("p", "PSRC", "PSRC", "VDD", 2, 4, 2, 2, 1),
-    "XMPC": ("p", "copy", "PSRC", "VDD", 2, 4, 2, 2, 1),
+    "XMPS": ("p", "PSRC", "PSRC", "VDD", 4, 8, 2, 2, 1),  # one unit of m each
+    "XMPC": ("p", "copy", "PSRC", "VDD", 4, 8, 2, 2, 1),
     "XMPK": ("p", "NTAIL", "cascode", "copy", 8, 1, 1, 1, 4),
-    "XMN": ("n", "NTAIL", "NTAIL", "VSS", 2, 4, 1, 1, 1),
-    "XMRD": ("p", "replica", "replica", "VDD", 0.5, 4, 1, 1, 1),
+    "XMN": ("n", "NTAIL", "NTAIL", "VSS", 4, 8, 1, 1, 1),
+    "XMRD": ("p", "replica", "replica", "VDD", 1, 8, 1, 1, 1),
     "XMRK": ("p", "cascode", "cascode", "replica", 1, 1, 1, 1, 1),
     "XMRS": ("n", "cascode", "NTAIL", "VSS", 0.5, 8, 1, 1, 1),
 }
+# devices with a dummy of their own size at the end of their group
+MATCHED = {"XM1", "XM2", "XMS1A", "XMS1B", "XMS1C", "XMS2A", "XMS2B", "XMS2C", "XMK1", "XMK2", "XML1", "XML2",
+           "XMPS", "XMPC"}
 RT = (0.5, 98, 6)  # w, l of each segment, segments
 RZ = (0.5, 100, 4)
-CC = (18, 18)
+CC = (30, 30)
 
 # ROWS
 # "-" is a dummy the size of the matched unit beside it, with every terminal on the body
 ROWS = {
     "n": [
-        ["XMN2", "-", "XMS1", "XMS2", "XMS2", "XMS1", "-", "XMB", "XMN"],
-        ["XMF", "-", "XMK1", "XMK2", "XMK2", "XMK1", "-", "XMRS", "XMBD"],
+        # Three segments a side cannot share one centroid, so the sinks are interleaved
+        # and their centroids sit a third of a unit pitch apart.
+        ["-", "XMS1A", "XMS2A", "XMS2B", "XMS1B", "XMS1C", "XMS2C", "-"],
+        ["XMN2", "XMF", "-", "XMK1", "XMK2", "XMK2", "XMK1", "-", "XMB", "XMRS", "XMBD", "XMN"],
     ],
     "p": [
         ["XMP2", "-", "XML1", "XML2", "XML2", "XML1", "-", "XMT", "XMBP", "XMBC"],
@@ -131,7 +140,7 @@ def row(kind, names, y):
     for index, name in enumerate(names):
         if name == "-":
             beside = names[index + 1:index + 2] + names[max(index - 1, 0):index]
-            neighbour = next(other for other in beside if other != "-" and DEVICES[other][7] > 1)
+            neighbour = next(other for other in beside if other in MATCHED)
             _, _, _, _, w, l, m, units, fingers = DEVICES[neighbour]
             nets = (BODY[kind],) * 3
         else:
