@@ -17,7 +17,7 @@ Xcore vdd 0 vexp ix pexp_core
 * VI_TAIL INPUT DEVICE
 Btail tail 0 v = v(vexp) + 0.7
 Vfold fold 0 0.3
-Xload fold vexp tail tail sg13_hv_pmos w=4u l=2u
+Xload fold vexp tail tail sg13_hv_pmos w=16u l=4u
 
 .option method=gear reltol=1e-4
 

@@ -7,8 +7,8 @@ import pya
 SIZES = {
     "M1": ("n", 1.65, 10, 1),  # triode pair, two series segments each
     "M2": ("n", 1.65, 10, 1),
-    "M3": ("n", 10, 10, 2),  # saturated pair, two 5 um halves each for the centroid
-    "M4": ("n", 10, 10, 2),
+    "M3": ("n", 20, 10, 2),  # saturated pair, two series segments of two 10 um halves each
+    "M4": ("n", 20, 10, 2),
     "M3C": ("n", 4, 4, 1),  # cascode and its copy on M4
     "M4C": ("n", 4, 4, 1),
     "MSENSE": ("n", 4, 4, 1),  # start-up sense
@@ -35,12 +35,21 @@ TRIODE = [
     ("M1", "m1", "g1", "VSS"),
     ("dummy", "M1", "VSS"),
 ]
-SATURATED = [
+# The halves of each saturated segment sit point-symmetric about the centre of the two rows.
+SATURATED_UPPER = [
     ("dummy", "M3", "VSS"),
-    ("M3", "d3", "g34", "d1"),
-    ("M4", "g34", "g34", "VEXP"),
-    ("M4", "g34", "g34", "VEXP"),
-    ("M3", "d3", "g34", "d1"),
+    ("M3", "d3", "g34", "m3"),
+    ("M4", "g34", "g34", "m4"),
+    ("M3", "m3", "g34", "d1"),
+    ("M4", "m4", "g34", "VEXP"),
+    ("dummy", "M3", "VSS"),
+]
+SATURATED_LOWER = [
+    ("dummy", "M3", "VSS"),
+    ("M4", "m4", "g34", "VEXP"),
+    ("M3", "m3", "g34", "d1"),
+    ("M4", "g34", "g34", "m4"),
+    ("M3", "d3", "g34", "m3"),
     ("dummy", "M3", "VSS"),
 ]
 CASCODES = [
@@ -104,7 +113,8 @@ PULLDOWN_LOWER = [
 # Each region is a guard ring tied to its net, round its rows (listed bottom up).
 # A row split by None gets one well and ring for each part, with the nets listed.
 REGIONS = [
-    ("ptap", ["VSS"], [CASCODES, SATURATED, TRIODE]),
+    ("ptap", ["VSS"], [CASCODES, SATURATED_LOWER]),  # two rings keep every NMOS within 20 um of a tie (LU.b)
+    ("ptap", ["VSS"], [SATURATED_UPPER, TRIODE]),
     ("ntap", ["VDD"], [MIRROR]),
     ("ntap", ["VDD"], [REFERENCE, CONVERTER_LOWER, CONVERTER_UPPER]),
     ("ntap", ["g1", "IX"], [PULLDOWN_LOWER]),
