@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed clean
 
 all: law
 
@@ -45,6 +45,10 @@ review:
 # law figures on a wide mismatch draw, recorded in doc/mismatch.md
 spread:
 	$(PYTHON) model/spread.py --samples 100 --seed 7 doc/mismatch.md
+
+# each block's shortest testbench at the crossings of the specification's ranges, outside CI
+crossed:
+	$(SIGNOFF) run signoff/extra/crossed.toml
 
 # which blocks the law's mismatch spread comes from, at one corner (schematic)
 contributors:

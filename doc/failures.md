@@ -50,7 +50,7 @@ Fix: none needed for the law, because the gain is still proportional to IT and t
 
 Cause: in the first full run with 20 mismatch samples at each corner, the law error reached 1.13 dB at ff_cold (wide mode, sample 16) and 1.11 dB in low-power mode, against the specification's 1.0 dB, while the nominal error there is 0.50 dB. The saturated pair M3/M4 of pexp_core was 4u x 4u, so its threshold offset had a sigma of 2.5 mV between the two devices, and the law sees that offset as a difference between the drain voltages of M1 and M2 (about 0.08 dB per mV). In block runs on the three worst ff_cold samples, quadrupling the area of M3/M4 cut their error from 1.13, 1.06 and 1.02 dB to 0.94, 0.73 and 0.61 dB, while larger tail sinks in vi_ctrl or a larger OTA input stage in vi_tail moved it by less than 0.2 dB either way.
 
-Fix: M3 and M4 are 10u x 10u. The worst law error over 20 samples at every corner is now 0.90 dB in wide mode and 0.88 dB in low-power mode, both at ff_cold (`signoff sim signoff/lithe_gain.toml law law_low_power`, schematic).
+Fix: M3 and M4 are 10u x 10u. The worst law error over 20 samples at every corner is now 0.90 dB in wide mode and 0.88 dB in low-power mode, both at ff_cold (`signoff sim signoff/lithe_gain.toml law law_low_power`, schematic). M3 and M4 later grew to 400 um2 (see "Gain span and law error with no margin for mismatch").
 
 ## Law testbench points that sat apart from the sweep
 
