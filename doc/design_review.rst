@@ -20,7 +20,7 @@ R4    Copy error between tail and PMOS sources missing from the     serious   Ta
       law budget, 4.6 times amplified at ff_hot                               NTAIL copy cascoded in vi_tail                                  law_error
 R5    A speed fault in the gain cell is caught by no row            serious   Fault planted in out_buf, low-power buffer current set so a     bandwidth_wide, with the fault
                                                                               stuck buffer reads below 1.5 MHz                                buffer_legs_from_inverter
-R6    CI time on two cores passed 30 minutes                        serious   M4 fault aimed at gain_span, law measured from a DC sweep       no row, CI time recorded in the project
+R6    CI time on two cores passed 30 minutes                        serious   M4 fault aimed at function_corners, law from a DC sweep         no row, CI time recorded in the project
                                                                                                                                               overview (Sign-off)
 R7    Unequal drain voltages of M3/M4 and M5/M6                     minor     M3 cascoded by M3C biased from the dummy diode M4C              core_drain_match, law_error
 R8    Core needs more current than budgeted                         minor     Core budget 9.0 uA, total 29 uA                                 power
@@ -50,18 +50,22 @@ others on every landing. signoff judges every figure, so we copy none here.
 Review of the first cut
 -----------------------
 
-A later review of the built design, which is still a schematic with estimated wire loads, found
-the cases below.
+A later review of the first cut, then a schematic with estimated wire loads, found the cases
+below.
 
 ====  ============================================================  ========  ==============================================================  ==========================================
 Case  Failing case                                                  Severity  Fix                                                             Covered by
 ====  ============================================================  ========  ==============================================================  ==========================================
-C1    Gain span under mismatch at ss_hot. With 20 mismatch samples  serious   see below                                                       see below
-      the span at ss_hot ran 13.13 to 16.30 dB, 5 of 20 below 14
-      dB, and the mean less 3 sigma was 12.3 dB.
-C2    Law error at ff_cold has no margin. The 20 fixed samples      serious   see below                                                       see below
-      pass (worst 0.90 dB), but 80 samples on another seed reached
-      1.44 dB, and the mean plus 3 sigma was 1.21 dB.
+C1    Gain span under mismatch at ss_hot. With 20 mismatch samples  serious   Block runs with mismatch in one group at a time showed the      gain_span, gain_span_3sigma,
+      the span at ss_hot ran 13.13 to 16.30 dB, 5 of 20 below 14              OTA's input offset as the largest term. The fold sinks, input   gain_span_low_power,
+      dB, and the mean less 3 sigma was 12.3 dB.                              pair and mirror of vi_tail, the copy units of IE, M3/M4 and     gain_span_low_power_3sigma, and
+                                                                              the IBIAS master with the tail sinks were enlarged, and RD set  the wide draw of ``make spread``
+                                                                              again (failure notes, "Gain span and law error with no
+                                                                              margin for mismatch").
+C2    Law error at ff_cold has no margin. The 20 fixed samples      serious   The same resizing. The nominal error at ff_cold is the          law_error, law_error_3sigma,
+      pass (worst 0.90 dB), but 80 samples on another seed reached            curvature of (1 + x)/(1 - x) at x near 0.55, so the margin      law_error_low_power,
+      1.44 dB, and the mean plus 3 sigma was 1.21 dB.                         comes from a smaller mismatch sigma.                            law_error_low_power_3sigma, and the
+                                                                                                                                              wide draw of ``make spread``
 C3    The review runs were judged by a script of the project's own  serious   Each bound is a row of signoff/lithe_gain_review.toml, judged   the block rows in the table above
       (review/record.py), which held each figure to a bound of its            by signoff in CI, and the script is removed.
       own.
@@ -76,5 +80,4 @@ C6    Absolute gain moves by about 7 dB over corners at one         minor     No
       ss_cold and +11 dB at ff_hot (chain bench).                             the THD stretch row misses at ss_cold.
 ====  ============================================================  ========  ==============================================================  ==========================================
 
-C1 and C2 are still open. Their fixes and covering rows will be written below once they are
-settled.
+The wide draw of C1 and C2 is recorded in the mismatch record, with the seed and run that made it.
