@@ -25,6 +25,12 @@ class SpreadError(RuntimeError):
     pass
 
 
+def drawn_cells(config):
+    """The cells that the configuration simulates from their extracted layouts."""
+    data = tomllib.loads((ROOT / config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def read_limits(config):
     """Return each row's limit as (kind, value), from the configuration and what it includes."""
     limits = {}
@@ -105,7 +111,12 @@ def main(argv):
             lines.append(f"| {name} | {corner} | {words} {bound:g} | {len(rows[name])} | "
                          f"{mean:.3f} | {sigma:.3f} | {worst:.3f} | {misses} | {statistic} = {edge:.3f} |")
 
-    netlist = ", ".join(sorted(netlists))
+    drawn = drawn_cells(CONFIG)
+    if drawn:
+        netlist = (f"{' and '.join(drawn)} from their extracted layouts (capacitance only), the other blocks "
+                   f"from their schematics; signoff labels such a mixed run {', '.join(sorted(netlists))}")
+    else:
+        netlist = "every block from its schematic"
     text = [
         "# Law figures on a wide mismatch draw",
         "",

@@ -55,3 +55,7 @@ def test_garbled_configuration_fails(tmp_path):
     config.write_text("[[spec]\nname = \n")
     with pytest.raises(ValueError):
         spread.read_limits(config)
+
+
+def test_drawn_cells_are_read_from_the_configuration():
+    assert spread.drawn_cells("signoff/lithe_gain.toml") == ["pexp_core", "vi_tail"]
