@@ -87,3 +87,9 @@ Fix: the mirror is 8u x 4u and the second stage 12u x 4u, and the Miller capacit
 Cause: with the tail sinks of vi_ctrl at 4u x 8u against the 2u x 4u master, Ib rose by about 7 % at the same W/L, and the span at tt fell from 16.7 dB to 15.6 dB (law, schematic). The longer device carries more current at the same gate voltage in these models.
 
 Fix: the master diode and the tail sinks are the same stack of 4u x 8u devices, and RD was set again on the law testbench.
+
+## Planted M4 fault read as an error once the core was drawn
+
+Cause: the channel now simulates pexp_core from its extracted layout, so the M4 slip had to be carried in the layout script as well as the schematic, and its GDS built again. With the slip in both views the faulty core's law fell with VCTL at ff_hot (-5.8 dB/V), which the line fit refuses as a flipped sweep. The law rows then had 20 runs with no value at ff_hot, and signoff counted the fault as not caught (`signoff run signoff/lithe_gain.toml`, faults).
+
+Fix: the fault is aimed at function_corners, whose chain testbench prints a signed span of five transient gains, so a falling or flat law reads as a miss. It is caught there (`signoff run signoff/lithe_gain.toml --only faults`).
