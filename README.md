@@ -21,27 +21,50 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads, from one `signoff run signoff/lithe_gain.toml` in a clean clone on this machine (the run that `.ci/run` makes). The worst corner is named. No block is drawn yet, so no figure is from an extracted layout, and the Python model is not built, so none is from the model.
+Every figure below is from one clean-clone run of `.ci/run` on this machine, which runs `signoff run` on every configuration in signoff/. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". No figure is from the Python model, which is not built yet. Rows with mismatch hold CI's fixed draw of 20 samples at every corner, and the 3-sigma rows judge the mean and sigma of that draw. The worst corner is named.
 
 | row | limit | tt | worst, where | status |
 |---|---|---|---|---|
-| gain_span, law.span_db | at least 14 dB | 16.67 dB | 14.64 dB, ss_hot | met |
-| law_error, law.error_db, 20 mismatch samples a corner | at most 1.0 dB | 0.50 dB (nominal 0.30) | 0.90 dB, ff_cold sample 16 | met |
-| gain_span_low_power, law_low_power.span_db | at least 14 dB | 16.80 dB | 14.72 dB, ss_hot | met |
-| law_error_low_power, law_low_power.error_db, 20 mismatch samples a corner | at most 1.0 dB | 0.48 dB (nominal 0.29) | 0.88 dB, ff_cold sample 16 | met |
-| bandwidth_wide, bandwidth.wide_mhz | at least 1.5 MHz | 2.57 MHz | 2.18 MHz, ss_hot | met |
-| bandwidth_low_power, bandwidth.low_power_khz | at least 300 kHz | 749 kHz | 626 kHz, ss_hot | met |
-| noise, noise.input_uvrms | at most 100 uVrms | 20.9 uVrms | 30.2 uVrms, ss_hot | met |
-| power, power.wide_uw | at most 170 uW | 89.8 uW | (typical only) | met |
-| ota_stability, loop.phase_margin_deg | at least 60 deg | 80.6 deg | 73.1 deg, ff_hot | met |
-| startup, startup.settle_us | at most 100 us | 13.4 us | 15.6 us, ff_hot | met |
-| function_typical, chain.span_db | at least 14 dB | 16.67 dB | (typical only) | met |
-| function_corners, chain.span_db | at least 14 dB | 16.67 dB | 14.64 dB, ss_hot | met |
-| mode_step, modes.step_db (stretch) | at most 0.5 dB | 0.16 dB | 0.25 dB, ff_cold | met |
-| thd, thd.thd_db (stretch) | at most -40 dB | -53.6 dB at 99.4 mVpp | -32.3 dB, ss_cold | missed at ss_cold |
+| gain_span, law.span_db, 20 samples a corner | at least 14 dB | 17.82 dB (mean) | 14.69 dB, ss_hot sample 2 | met |
+| gain_span_3sigma | mean less 3 sigma at least 14 dB | 16.35 dB | 14.42 dB, ss_hot | met |
+| law_error, law.error_db, 20 samples a corner | at most 1.0 dB | 0.34 dB (mean) | 0.83 dB, ff_cold sample 20 | met |
+| law_error_3sigma | mean plus 3 sigma at most 1.0 dB | 0.49 dB | 0.95 dB, ff_cold | met |
+| gain_span_low_power, law_low_power.span_db, 20 samples a corner | at least 14 dB | 17.97 dB (mean) | 14.86 dB, ss_hot sample 2 | met |
+| gain_span_low_power_3sigma | mean less 3 sigma at least 14 dB | 16.52 dB | 14.54 dB, ss_hot | met |
+| law_error_low_power, law_low_power.error_db, 20 samples a corner | at most 1.0 dB | 0.33 dB (mean) | 0.80 dB, ff_cold sample 20 | met |
+| law_error_low_power_3sigma | mean plus 3 sigma at most 1.0 dB | 0.46 dB | 0.87 dB, ff_cold | met |
+| bandwidth_wide, bandwidth.wide_mhz | at least 1.5 MHz | 2.41 MHz | 2.05 MHz, ss_hot | met |
+| bandwidth_low_power, bandwidth.low_power_khz | at least 300 kHz | 701 kHz | 587 kHz, ss_hot | met |
+| noise, noise.input_uvrms | at most 100 uVrms | 19.8 uVrms | 28.7 uVrms, ss_hot | met |
+| power, power.wide_uw | at most 170 uW | 92.4 uW | (typical only) | met |
+| ota_stability, loop.phase_margin_deg | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
+| startup, startup.settle_us | at most 100 us | 21.8 us | 25.3 us, ff_hot | met |
+| function_typical, chain.span_db | at least 14 dB | 17.82 dB | (typical only) | met |
+| function_corners, chain.span_db | at least 14 dB | 17.82 dB | 15.51 dB, ss_hot | met |
+| mode_step, modes.step_db (stretch) | at most 0.5 dB | 0.17 dB | 0.27 dB, ff_cold | met |
+| thd, thd.thd_db (stretch) | at most -40 dB | -59.7 dB at 99.8 mVpp | -33.4 dB at 93.7 mVpp, ss_cold | missed at ss_cold |
 | model_agreement, model.agreement_db | at most 0.4 dB | no figure | no figure | open: the model is not built |
+| core_span, core.span_db (pexp_core alone, extracted) | at least 14 dB | 14.84 dB | 14.57 dB, ff_hot | met |
+| tail_stability, tail_loop.phase_margin_deg (vi_tail alone, extracted) | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
 
-The mid gain is +7.7 dB at tt, and the gain at maximum control is +15.9 dB. The THD stretch row is missed at ss_cold only, where the output reaches 93 mVpp of the 100 mVpp asked (the input is capped at 200 mVpp) and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.77 to 1.16 MHz in wide mode, and M4's diode connection drawn on M3 reads a span of -0.86 to -0.03 dB, both at every corner.
+Both drawn blocks have zero DRC errors and match their schematics in LVS. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) are met. On a wider draw of 100 samples with another seed, the span's mean less 3 sigma is 14.83 dB and the law error's mean plus 3 sigma 0.79 dB at their worst corners (doc/mismatch.md, extracted core). CI's draw of 20 samples holds one sample of 0.83 dB at ff_cold, so its sigma there (0.12 dB) is above that of the wider draw (0.08 dB).
+
+The gain at tt (law testbench, `make law`, extracted core) runs from -0.9 dB at the bottom of the control range through +8.1 dB at mid control to +16.9 dB at the top. The THD stretch row is missed at ss_cold only, where the gain at mid control is too low for 100 mVpp out from the testbench's 200 mVpp input cap, and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.72 to 1.08 MHz in wide mode at the five corners, and M4's diode connection drawn on M3, in the schematic and the layout alike, reads a chain span of -22.4 to +9.0 dB. The crossed gate straps in pexp_core's M1/M2 array fail its LVS.
+
+### Crossed corners
+
+The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml`, SIGNOFF PASS). The worst figures were:
+
+| figure | limit | worst | where |
+|---|---|---|---|
+| law.span_db | at least 14 dB | 15.35 dB | ff, 3.6 V, 85 C, res wcs |
+| law.error_db | at most 1.0 dB | 0.41 dB | ss, 3.0 V, -40 C, res bcs |
+| core.span_db (pexp_core alone) | at least 14 dB | 14.57 dB | ff, 3.6 V, 85 C, res wcs |
+| tail_loop.phase_margin_deg (vi_tail alone) | at least 60 deg | 67.6 deg | ss, 3.0 V, 85 C, res bcs |
+| vi_ctrl_sweep.x_low, x_high | beyond -0.40 and 0.40 | -0.451, 0.459 | ff, 3.6 V, 85 C, res wcs |
+| cell_ac.bw_wide_mhz, bw_low_power_khz | 1.5 MHz, 300 kHz | 2.04 MHz, 584 kHz | ss, 3.0 V, 85 C, res bcs |
+| cell_copy.ratio_error_pct | within 1 % | -0.33 % | ss, 3.0 V, -40 C, res bcs |
+| startup.settle_us | at most 100 us | 25.6 us | ff, 3.6 V, 85 C, res wcs |
 
 ## Ports
 
@@ -63,13 +86,26 @@ An open VCTL gives mid gain. The speed inverters and leg switches see the full s
 
 | block | file | contents |
 |---|---|---|
-| vi_ctrl | circuits/vi_ctrl.spice | master NMOS diode for IBIAS (NBIAS), NMOS pair with RD between the sources, tail sinks of 1 uA, PMOS copies at half scale, VCTL pull |
-| pexp_core | circuits/pexp_core.spice | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device |
-| vi_tail | circuits/vi_tail.spice | folded two-stage Miller OTA with an rppd nulling resistor, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy |
+| vi_ctrl | circuits/vi_ctrl.spice | master NMOS diode stack for IBIAS (NBIAS), NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
+| pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device; drawn |
+| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy; drawn |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
 
-circuits/lithe_gain.spice only connects them.
+circuits/lithe_gain.spice only connects them. pexp_core has one port for VEXP, which is also the node that the IP current of vi_ctrl feeds.
+
+## Layout
+
+pexp_core and vi_tail, with RT and the Miller capacitor, are drawn by one KLayout script each from the kit's SG13_dev PCells (`make layout` writes build/gds/). The matched groups are common-centroid or interleaved rows with a dummy at each end: M1/M2, M3/M4 (each 20 um segment as two 10 um halves, point-symmetric over two rows), M5/M6, the converter with its replica, the OTA input pair, its mirror and fold sinks, and the PSRC diode with its copy. RT is one row of six rppd segments with a dummy at each end. Each device group has its own guard ring, and every port is labelled on Metal3 in the top cell. Wiring is drawn by the scripts, with no router.
+
+| block | area | wiring capacitance (Magic, C only) | sign-off alone |
+|---|---|---|---|
+| pexp_core | 17,285 um2 | 705 fF | core_span, DRC, LVS |
+| vi_tail | 15,882 um2 | 556 fF | tail_stability, DRC, LVS |
+
+![pexp_core](doc/pexp_core_layout.png) ![vi_tail](doc/vi_tail_layout.png)
+
+The pictures are written by the layout scripts when given `-rd png=doc/NAME_layout.png`.
 
 ## Use
 
@@ -77,20 +113,33 @@ circuits/lithe_gain.spice only connects them.
 |---|---|
 | `make` | the law testbench at typical: gain against VCTL, its span and its worst distance from the best line |
 | `make bench BENCH=noise CORNER=ss_hot` | one testbench at one corner |
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ (what CI runs) |
-| `make review` | the block runs named by the design review, recorded in doc/design_review.rst |
+| `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
+| `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
+| `make review` | `signoff run` on the design review's block rows alone |
+| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, recorded in doc/mismatch.md (about 15 minutes) |
+| `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
+| `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 
 The testbenches are plain ngspice decks in benches/. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command, and IHP SG13G2 under `$PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. `signoff run` ends SIGNOFF OPEN while anything in signoff/pending fails. CI (`.ci/run`) installs what it uses and runs `make test`.
+The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$PDK_ROOT`, KLayout, Magic and Netgen. Only a last line of SIGNOFF PASS is signed off. `signoff run` ends SIGNOFF OPEN while anything in signoff/pending fails. CI (`.ci/run`) installs what it uses and runs `make test`.
 
-signoff/pending lists what is open: the model and its row model_agreement, the drawn pexp_core and vi_tail, the layout fault and the model fault that come with them, and the datasheet.
+| configuration | kind | what it holds |
+|---|---|---|
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows and two planted faults |
+| signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, and the crossed gate-strap fault |
+| signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability |
+| signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
+| signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
 
-The whole of `.ci/run` took 12.6 minutes on this machine's 8 cores, of which `make test` took 12.3 minutes (94 CPU-minutes). The 210 mismatch runs of the two law testbenches are the largest item. On a 2-core machine it would take about 45 minutes, an estimate from that CPU time that was not run.
+signoff/pending lists what is open: the Python model and its row model_agreement, the model fault that must move it, and the datasheet.
+
+The whole of `.ci/run` took 21.1 minutes on this machine's 8 cores, of which `make test` took 21.0 minutes (112 CPU-minutes). The 200 mismatch runs of the two law testbenches and the channel's planted faults are the largest items. On a 2-core machine it would take about 60 minutes, an estimate from that CPU time that was not run.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan, each finding's fix and the run that covers it, with the latest review runs.
+- doc/design_review.rst: the review of the plan and of the first cut, each finding's fix and the row that covers it.
+- doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
 - doc/failures.md: each design failure met, with its cause and fix.
