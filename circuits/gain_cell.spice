@@ -11,7 +11,7 @@ XM1 GN INP tail VSS sg13_hv_nmos w=10u l=1u m=40 ; INP on GN makes GP the non-in
 XM2 GP INN tail VSS sg13_hv_nmos w=10u l=1u m=40
 
 * TAIL LEGS
-* one NTAIL unit per leg copies IE, 32 um2 for a 0.4 % copy sigma
+* one NTAIL unit per leg copies IE, 32 um2 like its reference in vi_tail
 XMtail0 tail_leg0 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
 XMtail1 tail_leg1 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u
 XMtail2 tail_leg2 NTAIL VSS VSS sg13_hv_nmos w=4u l=8u

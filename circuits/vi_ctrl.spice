@@ -5,7 +5,7 @@
 * BIAS MASTER
 XRIN IBIAS NBIAS VSS rppd w=1u l=4u ; pin resistor, about 1 kOhm, keeps IBIAS and NBIAS separate nets
 * The span scales with Ib, so the master and the tail sinks are the same 128 um2 stack,
-* two 4u x 8u pairs in series. Every other NBIAS copy is a 2u x 4u unit at the same W/L.
+* two 4u x 8u pairs in series, W/L of 0.5 as the first cut's single master.
 XMBIASA NBIAS NBIAS mbias VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, 1 uA, drain half
 XMBIASB mbias NBIAS VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, source half
 

@@ -10,9 +10,9 @@ XMBD cbias cbias VSS VSS sg13_hv_nmos w=0.5u l=10u ; low W/L puts the fold nodes
 * The pair sits in its own n-well (body on the common source), so the
 * common source stays near VEXP + 0.7 V and the pair keeps at least 0.35 V across it at VEXP = 40 mV.
 XMT tail pbias VDD VDD sg13_hv_pmos w=4u l=4u ; about 0.45 uA tail
-XM1 fold_p VEXP tail tail sg13_hv_pmos w=16u l=4u ; weak inversion, 64 um2 for a 0.56 mV offset sigma
+XM1 fold_p VEXP tail tail sg13_hv_pmos w=16u l=4u ; weak inversion, 64 um2 for 0.56 mV of threshold sigma a device
 XM2 fold_n rt tail tail sg13_hv_pmos w=16u l=4u ; separate instance for its own mismatch draw
-* The sinks carry 1.8 times the input half-current at the density of the NBIAS master, so their
+* The sinks carry 1.8 times the input half-current from the NBIAS gate voltage, so their
 * current offset is the OTA's largest input offset term. Three 6u x 10u segments each give 180 um2.
 XMS1A fold_p NBIAS sink_p1 VSS sg13_hv_nmos w=6u l=10u ; 0.4 uA fold sink, drain segment
 XMS1B sink_p1 NBIAS sink_p2 VSS sg13_hv_nmos w=6u l=10u ; fold sink, middle segment
@@ -36,7 +36,7 @@ XRZ1 gate zero1 VSS rppd w=0.5u l=100u ; about 210 kOhm in four equal segments
 XRZ2 zero1 zero2 VSS rppd w=0.5u l=100u ; nulling resistor segment
 XRZ3 zero2 zero3 VSS rppd w=0.5u l=100u ; nulling resistor segment
 XRZ4 zero3 null VSS rppd w=0.5u l=100u ; nulling resistor segment
-XCC null stage1 cap_cmim w=30u l=30u ; about 1.4 pF Miller capacitor, crossover below the mirror pole
+XCC null stage1 cap_cmim w=30u l=30u ; about 1.4 pF Miller capacitor, margin with the larger OTA devices
 
 * FOLLOWER AND RT
 XMF PSRC gate rt VSS sg13_hv_nmos w=4u l=1u ; follower, drain on the PSRC diode
