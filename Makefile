@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors crossed clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift clean
 
 all: law
 
@@ -53,6 +53,18 @@ crossed:
 # which blocks the law's mismatch spread comes from, at one corner (schematic)
 contributors:
 	$(PYTHON) model/contributors.py --corner $(CORNER) $(GROUPS)
+
+# datasheet curves at the five corners, nominal, into doc/
+plots:
+	$(PYTHON) model/plots.py
+
+# the model's untrimmed law spread from block mismatch runs, recorded in doc/model_spread.md
+model-spread:
+	$(PYTHON) model/modelspread.py doc/model_spread.md
+
+# the gain's drift over temperature at five control points, recorded in doc/drift.md
+drift:
+	$(PYTHON) model/drift.py doc/drift.md
 
 clean:
 	rm -rf build

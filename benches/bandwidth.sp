@@ -15,6 +15,7 @@ meas ac corner_wide when gain = $&edge_wide fall=1
 let wide_mhz = corner_wide/1e6
 echo "wide_mhz = $&wide_mhz"
 echo "gain_wide_db = $&reference_wide"
+wrdata response_wide.txt gain
 
 * LOW-POWER MODE
 alter vspeed dc = 0
@@ -26,5 +27,6 @@ meas ac corner_low when gain = $&edge_low fall=1
 let low_power_khz = corner_low/1e3
 echo "low_power_khz = $&low_power_khz"
 echo "gain_low_power_db = $&reference_low"
+wrdata response_low_power.txt gain
 .endc
 .end

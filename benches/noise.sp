@@ -18,5 +18,10 @@ let output_uvrms = onoise_total*1e6
 echo "input_uvrms = $&input_uvrms"
 echo "output_uvrms = $&output_uvrms"
 echo "gain_db = $&ac1.gain"
+
+* DENSITY CURVE
+setplot noise1
+let density = 2*inoise_spectrum
+wrdata noise_density.txt density
 .endc
 .end

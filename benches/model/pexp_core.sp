@@ -1,0 +1,27 @@
+model block run: pexp_core, VEXP against x
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* IP AND IX FROM ONE SWEPT x
+* The sources stand for the long PMOS copies of vi_ctrl. Their sum is the one that
+* vi_ctrl delivers at mid control, scaled by the second sweep.
+Vx x_set 0 0
+Vscale scale_set 0 1
+Bip vdd vexp I = {core_sum}*v(scale_set)*(1 + v(x_set))/2
+Bix vdd ix I = {core_sum}*v(scale_set)*(1 - v(x_set))/2
+
+Xcore vdd 0 vexp ix pexp_core
+* gate of the vi_tail input pair
+Cload vexp 0 30f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+dc Vx -0.7 0.7 0.02 Vscale 0.9 1.1 0.1
+let vexp_voltage = v(vexp)
+let ix_voltage = v(ix)
+wrdata pexp_core.txt vexp_voltage ix_voltage
+.endc
+.end

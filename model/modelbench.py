@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""The model testbench: block runs, the gain-law model, and the channel at five control points."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gainlaw  # noqa: E402
+import lawfit  # noqa: E402
+
+DECKS = Path("benches/model")
+LAW_POINTS = 21
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def expand(path, root):
+    """The deck's lines with every .include $ROOT/... replaced by the file that it names."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if match:
+            lines += expand(root / match.group(1), root)
+        else:
+            lines.append(line)
+    return lines
+
+
+def simulate(name, folder, header, netlist, root, params=None, csparams=None):
+    """Run one deck of benches/model in the run folder, with the corner's header and cells."""
+    body = expand(root / DECKS / f"{name}.sp", root)
+    lines = [body[0], f".include {header}", f".include {netlist}"]
+    lines += [f".param {key}={value:.6g}" for key, value in (params or {}).items()]
+    lines += [f".csparam {key}={value:.6g}" for key, value in (csparams or {}).items()]
+    lines += body[1:]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text()
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name}: ngspice exit {result.returncode}, "
+                         f"{errors[0] if errors else 'no error line'} (see {log})")
+    return text
+
+
+def echoed(text, tag, name):
+    """Lines of the form `tag value value ...` in a run's log, as rows of numbers."""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            try:
+                rows.append([float(item) for item in fields[1:]])
+            except ValueError:
+                raise BenchError(f"{name}: garbled line {line!r}")
+    if not rows:
+        raise BenchError(f"{name}: no {tag} line in its log")
+    return rows
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"modelbench: {missing.args[0]} is not set; run it as signoff's command bench", file=sys.stderr)
+        return 1
+    root = Path.cwd()
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+
+    def run(name, params=None, csparams=None):
+        return simulate(name, folder, header, netlist, root, params, csparams)
+
+    try:
+        # BLOCK RUNS
+        run("vi_ctrl")
+        control = gainlaw.law_from_folder("control", folder)
+        nbias = {"nbias_level": gainlaw.read_nbias(folder)}
+        run("pexp_core", params={"core_sum": control.current_sum})
+        core = gainlaw.law_from_folder("core", folder)
+        run("vi_tail", params=nbias)
+        tail = gainlaw.law_from_folder("tail", folder)
+        _, _, ie_top, _ = gainlaw.Channel(control, core, tail, None, None).currents(np.array([0.5]))
+        cell_log = run("gain_cell", params=nbias, csparams={"noise_current": float(ie_top[0])})
+        cell = gainlaw.law_from_folder("cell", folder)
+        buffer_log = run("out_buf", params=nbias, csparams={"noise_level": float(cell.output_level(ie_top)[0])})
+        buffer = gainlaw.law_from_folder("buffer", folder)
+        model = gainlaw.Channel(control, core, tail, cell, buffer, gainlaw.noise_from_folder(folder))
+
+        # MODEL'S LAW
+        sweep = np.linspace(-0.5, 0.5, LAW_POINTS)
+        span, error, slope, _ = lawfit.fit_law(sweep, model.gain_db(sweep))
+        noise = model.input_noise_uvrms()
+        cell_poles = echoed(cell_log, "cell_pole", "gain_cell")
+        buffer_poles = echoed(buffer_log, "buffer_pole", "out_buf")
+        points = np.array(gainlaw.CONTROL_POINTS)
+        model_db = model.gain_db(points)
+
+        # CHANNEL RUN
+        # Under mismatch each ngspice run draws its own devices, so a channel run would
+        # be another sample than the block runs, and is left out.
+        channel_db = None
+        if not sampled:
+            channel_log = run("channel")
+            channel_points, channel_db = gainlaw.read_vectors(folder / "channel.txt", 1)
+            if not np.allclose(channel_points, points):
+                raise BenchError(f"channel.txt: control points {channel_points} are not the model's")
+            ac_check = echoed(channel_log, "channel_ac_check", "channel")
+            agreement = gainlaw.worst_difference(model_db, channel_db)
+    except (gainlaw.ModelError, lawfit.LawError, BenchError) as error:
+        print(f"modelbench: {error}", file=sys.stderr)
+        return 1
+
+    # RECORD
+    record = {
+        "parameters": {block: getattr(model, block).parameters() for block in gainlaw.BLOCKS},
+        "control_points": list(points),
+        "model_db": list(model_db),
+        "channel_db": None if channel_db is None else list(channel_db),
+        "cell_poles": cell_poles,
+        "buffer_poles": buffer_poles,
+    }
+    (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    if channel_db is None:
+        print("VCTL - VMID (V)   model (dB)   (mismatch sample, no channel run)")
+        for point, left in zip(points, model_db):
+            print(f"{point:+14.2f}   {left:10.3f}")
+    else:
+        print("VCTL - VMID (V)   model (dB)   channel (dB)")
+        for point, left, right in zip(points, model_db, channel_db):
+            print(f"{point:+14.2f}   {left:10.3f}   {right:12.3f}")
+        print(f"agreement_db = {agreement:.4f}")
+        print(f"channel_ac_check_db = {ac_check[0][0]:.3g}")
+    print(f"model_span_db = {span:.4f}")
+    print(f"model_error_db = {error:.4f}")
+    print(f"model_slope_db_per_v = {slope:.3f}")
+    print(f"model_noise_uvrms = {noise:.3f}")
+    print(f"n_rd_ib_v = {control.n_rd_ib:.4f}")
+    print(f"two_n_ut_mv = {1e3 * control.two_n_ut:.3f}")
+    print(f"vs_mv = {1e3 * core.vs:.3f}")
+    print(f"core_zero = {core.zero:.4f}")
+    print(f"core_offset_mv = {1e3 * core.offset:.3f}")
+    print(f"rt_kohm = {1e-3 * tail.rt:.2f}")
+    print(f"tail_offset_mv = {1e3 * tail.offset:.3f}")
+    print(f"cell_pole_mhz = {1e-6 * min(row[2] for row in cell_poles):.3f}")
+    print(f"buffer_pole_mhz = {1e-6 * min(row[2] for row in buffer_poles):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -93,3 +93,15 @@ Fix: the master diode and the tail sinks are the same stack of 4u x 8u devices, 
 Cause: the channel now simulates pexp_core from its extracted layout, so the M4 slip had to be carried in the layout script as well as the schematic, and its GDS built again. With the slip in both views the faulty core's law fell with VCTL at ff_hot (-5.8 dB/V), which the line fit refuses as a flipped sweep. The law rows then had 20 runs with no value at ff_hot, and signoff counted the fault as not caught (`signoff run signoff/lithe_gain.toml`, faults).
 
 Fix: the fault is aimed at function_corners, whose chain testbench prints a signed span of five transient gains, so a falling or flat law reads as a miss. It is caught there (`signoff run signoff/lithe_gain.toml --only faults`).
+
+## Model agreement under mismatch compared two different samples
+
+Cause: the first mismatch configuration of the model held every sample's model to the channel run of the same sample, and missed with 0.21 to 0.50 dB at ff_cold on three samples, against 0.013 dB without mismatch (`signoff sim signoff/extra/model_spread.toml model --corner ff_cold --samples 3`). Every ngspice run draws its own mismatch for each device it holds, so the block runs and the channel run of one sample are different draws, and the two gains were never of the same devices. Holding the NBIAS line at vi_ctrl's own level in the other block runs did not change this.
+
+Fix: under mismatch the model testbench makes no channel run. Each sample is a channel composed of independent block samples, and its law is held to the specification's span and error limits (signoff/extra/model_spread.toml). The model is held to the transistors without mismatch at every corner, and its spread is set beside the transistors' own spread in doc/model_spread.md.
+
+## Model spread wider than the transistors' at ff_cold
+
+Cause: with the core's law refitted as VS·(1 + x)/(1 - x) plus an offset, the drawn channels' law error at ff_cold had a sigma of 0.127 dB and 33 misses in 10,000 draws, against 0.084 dB for the models built directly from the same 40 block samples and 0.079 dB for the transistors (doc/mismatch.md). With the other blocks held nominal, the core's refitted parameters alone gave 0.113 dB where its direct samples gave 0.059 dB. The converter and its replica shift the core's zero under mismatch, which the offset and VS cannot follow.
+
+Fix: the core's law carries its own zero, VS·(1 + x - x0)/(1 - x + x0) plus an offset. The core's refitted parameters alone then give 0.062 dB, and all blocks together 0.082 dB against the direct 0.084 dB (ff_cold, the same 40 samples).
