@@ -16,7 +16,7 @@ class ModelError(ValueError):
     pass
 
 
-def _identity(value):
+def _no_departure(value):
     return np.zeros_like(np.asarray(value, dtype=float))
 
 
@@ -71,7 +71,7 @@ class ControlLaw:
     two_n_ut: float                # V
     offset: float = 0.0            # V
     current_sum: float = 1e-6      # IP + IX at mid control, A
-    departure: object = _identity  # measured x less the law's, against VCTL - VMID
+    departure: object = _no_departure  # measured x less the law's, against VCTL - VMID
     sum_ratio: object = None       # IP + IX against its mid-control value
     span: tuple = (-0.6, 0.6)
 
@@ -176,7 +176,7 @@ class CoreLaw:
 class TailLaw:
     rt: float                       # Ohm
     offset: float = 0.0             # V
-    departure: object = _identity   # IE over the law, less one, against VEXP
+    departure: object = _no_departure   # IE over the law, less one, against VEXP
     copy: object = None             # IT/IE against VEXP
     copy_scale: float = 1.0
     span: tuple = (0.0, 10.0)
@@ -229,7 +229,7 @@ def read_line(reader_current, reader_voltage, line_voltage, name):
 class CellLaw:
     load_current: float               # A
     copy_slope: float = 0.0           # 1/A
-    departure: object = _identity     # gain over the law, less one, against log IE
+    departure: object = _no_departure     # gain over the law, less one, against log IE
     level: object = None              # GP and GN level against log IE, V
     span: tuple = (0.0, 1.0)
 

@@ -21,7 +21,7 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on this machine, which runs `signoff run` on every configuration in signoff/. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". No figure is from the Python model, which is not built yet. Rows with mismatch hold CI's fixed draw of 20 samples at every corner, and the 3-sigma rows judge the mean and sigma of that draw. The worst corner is named.
+Every figure below is from one clean-clone run of `.ci/run` on this machine, which runs `signoff run` on every configuration in signoff/. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". The row model_agreement holds the Python model, built from block runs at each corner, against that channel. Rows with mismatch hold CI's fixed draw of 20 samples at every corner, and the 3-sigma rows judge the mean and sigma of that draw. The worst corner is named.
 
 | row | limit | tt | worst, where | status |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below is from one clean-clone run of `.ci/run` on this machine, whi
 | function_corners, chain.span_db | at least 14 dB | 17.82 dB | 15.51 dB, ss_hot | met |
 | mode_step, modes.step_db (stretch) | at most 0.5 dB | 0.17 dB | 0.27 dB, ff_cold | met |
 | thd, thd.thd_db (stretch) | at most -40 dB | -59.7 dB at 99.8 mVpp | -33.4 dB at 93.7 mVpp, ss_cold | missed at ss_cold |
-| model_agreement, model.agreement_db | at most 0.4 dB | no figure | no figure | open: the model is not built |
+| model_agreement, model.agreement_db | at most 0.4 dB | 0.012 dB | 0.013 dB, ff_cold | met |
 | core_span, core.span_db (pexp_core alone, extracted) | at least 14 dB | 14.84 dB | 14.57 dB, ff_hot | met |
 | tail_stability, tail_loop.phase_margin_deg (vi_tail alone, extracted) | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
 
@@ -65,6 +65,12 @@ The locked corners tie slow devices to the low supply and the high-resistance pa
 | cell_ac.bw_wide_mhz, bw_low_power_khz | 1.5 MHz, 300 kHz | 2.04 MHz, 584 kHz | ss, 3.0 V, 85 C, res bcs |
 | cell_copy.ratio_error_pct | within 1 % | -0.33 % | ss, 3.0 V, -40 C, res bcs |
 | startup.settle_us | at most 100 us | 25.6 us | ff, 3.6 V, 85 C, res wcs |
+
+## Gain-law model
+
+model/gainlaw.py builds the channel's gain from the five blocks' own runs. x comes from vi_ctrl's law, n·RD·Ib·x + 2·n·UT·artanh(x) = VCTL - VMID - offset. pexp_core gives VEXP = VS·(1 + x - x0)/(1 - x + x0) + offset, where x0 is the core's own zero. vi_tail gives IE = (VEXP - offset)/RT and the tail copy IT. The gain cell's gain is IT/(2·IL) against IE, and the followers' gain is taken against their input level. Each law keeps its measured departure from its equation, so inside the swept ranges the model follows the block runs' own curves. The input noise is composed from the gain cell's input density and the buffer's output density.
+
+The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
 ## Ports
 
@@ -119,8 +125,11 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, recorded in doc/mismatch.md (about 15 minutes) |
 | `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
+| `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
+| `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
+| `make drift` | the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 
-The testbenches are plain ngspice decks in benches/. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
+The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
 
 ## Sign-off
 
@@ -128,18 +137,22 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows and two planted faults |
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the model testbench and three planted faults |
 | signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, and the crossed gate-strap fault |
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
+| signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
 
-signoff/pending lists what is open: the Python model and its row model_agreement, the model fault that must move it, and the datasheet.
+signoff/pending lists what is open, and is empty. The THD stretch row is still missed at ss_cold, and the core still draws current with IBIAS absent (doc/failures.md).
 
 The whole of `.ci/run` took 21.1 minutes on this machine's 8 cores, of which `make test` took 21.0 minutes (112 CPU-minutes). The 200 mismatch runs of the two law testbenches and the channel's planted faults are the largest items. On a 2-core machine it would take about 60 minutes, an estimate from that CPU time that was not run.
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan and of the first cut, each finding's fix and the row that covers it.
+- doc/datasheet.md: the datasheet, with its curves (`make plots`).
 - doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
+- doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
+- doc/drift.md: the gain's drift over temperature, written by `make drift`.
 - doc/failures.md: each design failure met, with its cause and fix.

@@ -105,3 +105,9 @@ Fix: under mismatch the model testbench makes no channel run. Each sample is a c
 Cause: with the core's law refitted as VS·(1 + x)/(1 - x) plus an offset, the drawn channels' law error at ff_cold had a sigma of 0.127 dB and 33 misses in 10,000 draws, against 0.084 dB for the models built directly from the same 40 block samples and 0.079 dB for the transistors (doc/mismatch.md). With the other blocks held nominal, the core's refitted parameters alone gave 0.113 dB where its direct samples gave 0.059 dB. The converter and its replica shift the core's zero under mismatch, which the offset and VS cannot follow.
 
 Fix: the core's law carries its own zero, VS·(1 + x - x0)/(1 - x + x0) plus an offset. The core's refitted parameters alone then give 0.062 dB, and all blocks together 0.082 dB against the direct 0.084 dB (ff_cold, the same 40 samples).
+
+## CI took 35 minutes with the model
+
+Cause: the first clean-clone run of `.ci/run` with the model testbench and its fault took 35.2 minutes on this machine's 8 cores, against the 30 minutes that CI aims at. The model testbench and its fault added about 6 CPU-minutes. The larger part was the M4 fault, which reran the chain testbench at all five corners after the rows were done, for 710 s of wall time, the faulty chain taking 572 s at ss_cold alone. The law testbenches at the cold corners ran 40 to 56 s each, against 15 to 20 s at the other corners.
+
+Fix: the M4 fault is aimed at function_typical, the same chain span at typical alone. The faulty chain missed 14 dB at all five corners in that run (-22.4 to +9.0 dB), so the typical row still catches it.

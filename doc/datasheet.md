@@ -1,0 +1,156 @@
+# lithe-gain datasheet
+
+lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 92 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only.
+
+The gain law comes from a MOS pseudo-exponential function generator (W. Liu and S.-I. Liu, "CMOS exponential function generator", Electronics Letters, 2003). A degenerated NMOS pair turns VCTL - VMID into the currents Ib + Iin and Ib - Iin, with x = Iin/Ib. Two triode NMOS devices, with their drain voltages held equal and one gate driven by a PMOS square-law converter, return VEXP = VS·(1 + x)/(1 - x), which stays close to VS·exp(2x) for |x| up to about 0.5. An OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE set the tail of a weak-inversion NMOS pair and the current sources beside its diode loads, so the pair's gain is a ratio of currents, IT/(2·IL), and follows VEXP. Source followers drive the outputs.
+
+## Block diagram
+
+```
+ VCTL VMID IBIAS
+   |    |    |          IP: (Ib+Iin)/2  +-----------+  VEXP   +----------+  NTAIL, PSRC
+ +-v----v----v--+  -------------------->| pexp_core |-------->| vi_tail  |-------------+
+ |   vi_ctrl    |  IX: (Ib-Iin)/2       | triode    |         | OTA + RT |             |
+ | pair + bias  |  -------------------->| pair, PMOS|         +----------+             |
+ +------+-------+                       | converter |                                  v
+        | NBIAS                         +-----------+     INP,INN  +-----------+  GP,GN  +---------+  OUTP,OUTN
+        +--------------------------------------------------------->| gain_cell |-------->| out_buf |----> 1 pF each
+                                                         SPEED --->|           |  SPEED->|         |
+                                                                   +-----------+         +---------+
+```
+
+The SPEED pin scales the gain cell's tail, its loads and the buffer's current by four together, so the gain stays put between the modes and only the bandwidth and the current change.
+
+## Pins
+
+| pin | type | direction | range | source or load |
+|---|---|---|---|---|
+| VDD | supply | in | 3.0 to 3.6 V | |
+| VSS | ground | in | 0 V | |
+| IBIAS | analog current | in | 1.0 uA sunk by the IP | a current source from VDD, output resistance at least 500 MOhm |
+| VMID | analog voltage | in | VDD/2 | source resistance at most 10 kOhm |
+| VCTL | analog voltage | in | VMID - 0.5 V to VMID + 0.5 V | source resistance at most 10 kOhm; pulled to VMID inside by about 1.1 MOhm |
+| SPEED | static logic | in | VSS (low power) or VDD (wide) | pulled down inside by about 50 nA |
+| INP, INN | analog voltage | in | common mode VMID | 1 kOhm source each in the testbenches |
+| OUTP, OUTN | analog voltage | out | common mode about 1.2 to 2.0 V | 1 pF to VSS each |
+
+The gain rises with VCTL. An open VCTL gives mid gain and an open SPEED gives low-power mode. The VCTL pull loads VMID, so a VMID taken from a high-impedance divider moves with VCTL and shrinks the span. With a 5 MOhm VMID source the span fell to 2.9 dB at tt (law testbench, schematic, run once by hand on a copy of the testbench), which is why both sources are limited to 10 kOhm.
+
+## Default conditions
+
+Every figure below is taken at these conditions unless its row says otherwise.
+
+| condition | value |
+|---|---|
+| supply | 3.3 V |
+| temperature | 27 C |
+| process | typical MOS, resistors and capacitors (tt) |
+| IBIAS | 1.0 uA, from VDD through a source with 500 MOhm in parallel |
+| VMID | VDD/2 through 10 kOhm |
+| VCTL | VMID + 0.5 V (maximum gain) for bandwidth, noise and power |
+| SPEED | VDD through 1 kOhm (wide mode) |
+| inputs | differential about VMID, 1 kOhm each side |
+| load | 1 pF from each output to VSS |
+
+The other corners are ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 85 C), with the resistors and capacitors at their worst-case corner for ss and their best-case corner for ff.
+
+## Results
+
+A figure is marked by where it comes from:
+
+- **extracted**: the whole channel with pexp_core and vi_tail simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads. signoff labels such a mixed run "schematic".
+- **schematic**: block runs on schematics alone.
+- **model**: the Python gain-law model, built from block runs at the same corner.
+
+The runs are named as follows.
+
+| run | command |
+|---|---|
+| CI | `.ci/run` on a clean clone, 2026-12-20, which runs `signoff run` on every configuration in signoff/; the figures are in its build/signoff/NAME/ |
+| plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
+| spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
+| model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
+| drift | `make drift`: the model testbench at six temperatures, typical process, 3.3 V |
+
+Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst figure is over the five corners and, where there are samples, over the samples.
+
+| parameter | limit | typical | worst | where | source | run |
+|---|---|---|---|---|---|---|
+| gain span over the control range, wide mode | at least 14 dB | 17.82 dB (mean) | 14.69 dB | ss_hot, sample 2 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | 16.35 dB | 14.42 dB | ss_hot | extracted | CI |
+| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.34 dB (mean) | 0.83 dB | ff_cold, sample 20 | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | 0.49 dB | 0.95 dB | ff_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 17.97 dB (mean) | 14.86 dB | ss_hot, sample 2 | extracted | CI |
+| law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.80 dB | ff_cold, sample 20 | extracted | CI |
+| -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
+| -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 701 kHz | 587 kHz | ss_hot | extracted | CI |
+| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 19.8 uVrms | 28.7 uVrms | ss_hot | extracted | CI |
+| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 92.4 uW | typical only | tt | extracted | CI |
+| phase margin of the vi_tail loop | at least 60 deg | 75.6 deg | 67.3 deg | ff_hot | extracted | CI |
+| start-up after a 10 us or 1 ms VDD ramp | at most 100 us | 21.8 us | 25.3 us | ff_hot | extracted | CI |
+| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.82 dB | 15.51 dB | ss_hot | extracted | CI |
+| gain step between the modes (stretch) | at most 0.5 dB | 0.17 dB | 0.27 dB | ff_cold | extracted | CI |
+| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -59.7 dB | -33.4 dB at 93.7 mVpp, missed | ss_cold | extracted | CI |
+| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.012 dB | 0.013 dB | ff_cold | model against extracted | CI |
+| input-referred noise from the blocks' densities | none | 19.8 uVrms | 28.6 uVrms | ss_hot | model | CI |
+| law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
+| gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.93 dB | ss_hot | model | model-spread |
+
+The stretch row for THD is missed at ss_cold only. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. Low-power supply power was not simulated.
+
+### The model against the transistors
+
+The model testbench makes one run of each block alone at the corner (vi_ctrl, pexp_core, vi_tail, gain_cell and out_buf), fits each block's law, builds the channel's gain from them, and simulates the whole channel at five control points. The largest difference at each corner in the CI run was:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| agreement (dB) | 0.012 | 0.011 | 0.008 | 0.013 | 0.010 |
+
+A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to the core, leaves every block run as it was but moves the agreement to 15.7 to 21.1 dB over the corners (planted fault, caught in the CI run).
+
+## Gain over corners
+
+The gain law is straight at every corner, but its absolute level is not trimmed. The table gives the nominal gain at the ends and the middle of the control range (plots run, extracted, no mismatch).
+
+| corner | VCTL = VMID - 0.5 V | VCTL = VMID | VCTL = VMID + 0.5 V | span |
+|---|---|---|---|---|
+| tt | -0.88 dB | 8.09 dB | 16.93 dB | 17.8 dB |
+| ss_cold | -4.52 dB | 4.09 dB | 12.93 dB | 17.5 dB |
+| ss_hot | -1.34 dB | 6.39 dB | 14.16 dB | 15.5 dB |
+| ff_cold | -1.53 dB | 9.10 dB | 19.37 dB | 20.9 dB |
+| ff_hot | 1.68 dB | 11.29 dB | 20.16 dB | 18.5 dB |
+
+The gain at mid control moves by 7.2 dB over the corners, from 4.09 dB at ss_cold to 11.29 dB at ff_hot. The exponential current at mid control moves further, from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|), 110 mV at ss_cold and 240 mV at ff_hot, and RT is 16 % lower at ff_hot. The gain cell's loads take back about 1.2 dB (model testbench, CI run). A gain-trim DAC and an AGC detector around the channel are planned to take up this spread. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.1 dB at the bottom of the control range and 1.1 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.012 dB at each temperature).
+
+## Curves
+
+![gain against control](gain_law.png)
+
+![law error](law_error.png)
+
+![frequency response](frequency_response.png)
+
+![input noise density](noise_density.png)
+
+The first four curves come from the plots run. The mismatch spread below sets the model's 10,000 drawn channels and its 40 block samples beside the transistors' own 100 samples of the spread run, at the corners where the span and the law error are worst.
+
+![mismatch spread](model_spread.png)
+
+![gain drift](drift.png)
+
+## Layout
+
+pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit's PCells with their matched groups common-centroid or interleaved with dummies. Both have zero DRC errors and match their schematics in LVS (CI).
+
+| block | area | wiring capacitance (Magic, C only) |
+|---|---|---|
+| pexp_core | 17,285 um2 | 705 fF |
+| vi_tail | 15,882 um2 | 556 fF |
+
+![pexp_core](pexp_core_layout.png) ![vi_tail](vi_tail_layout.png)
+
+## Limits of use
+
+- The speed inverters and the leg switches in gain_cell and out_buf see the full supply across their gates. At 3.6 V this is above the kit's 3.3 V rating for the sg13_hv devices. No other device sees a full-rail gate voltage. This stress was not simulated or judged.
+- The pseudo-exponential core still draws current with IBIAS absent (0.9 to 3.9 uA over the corners in the schematic start-up runs recorded among the design failures), where the plan has every current off. The channel starts by itself when IBIAS arrives after the supply (start-up testbench, IBIAS applied 50 us after the ramp).
+- The law error grows toward the fast cold corner, where x reaches about 0.55 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget. Among the model's 10,000 drawn channels at ff_cold one exceeded 1.0 dB, at 1.009 dB. The model's spread there is wider than the transistors' (sigma 0.087 dB against 0.079 dB), and none of the transistors' 100 samples exceeded 0.76 dB.
