@@ -35,7 +35,7 @@ def read_vectors(path, count):
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
-        raise ModelError(f"cannot read the block result {path}: {error.strerror}")
+        raise ModelError(f"cannot read {path}: {error.strerror}")
 
     rows = []
     for number, line in enumerate(lines, 1):

@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.ticker import FormatStrFormatter, LogLocator, NullFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
+from gainlaw import ModelError, read_vectors  # noqa: E402
 from lawfit import LawError, fit_law  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,33 +46,13 @@ class PlotError(RuntimeError):
 
 # READING
 
-def read_columns(path, count=2):
-    """Read a whitespace-separated table of finite numbers, count columns a line."""
-    path = Path(path)
+def read_columns(path):
+    """Read a two-column wrdata file (scale, value) of finite numbers."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PlotError(f"cannot read {path}: {error.strerror}")
-
-    rows = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
-        if len(fields) != count:
-            raise PlotError(f"{path}:{number}: expected {count} columns, got {len(fields)}: {text!r}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number: {text!r}")
-        if not all(math.isfinite(value) for value in row):
-            raise PlotError(f"{path}:{number}: not a finite number: {text!r}")
-        rows.append(row)
-
-    if not rows:
-        raise PlotError(f"{path}: no data lines")
-    return np.array(rows)
+        scale, value = read_vectors(path, 1)
+    except ModelError as error:
+        raise PlotError(str(error))
+    return np.column_stack([scale, value])
 
 
 def read_values(path):

@@ -30,7 +30,7 @@ def test_two_column_file_reads():
 
 @pytest.mark.parametrize("name, words", [
     ("response_missing.txt", "cannot read"),
-    ("law_empty.txt", "no data lines"),
+    ("law_empty.txt", "0 points"),
     ("law_garbled.txt", ":3: not a number"),
     ("law_one_column.txt", ":1: expected 2 columns, got 1"),
     ("response_three_columns.txt", ":1: expected 2 columns, got 3"),

@@ -47,9 +47,9 @@ Every figure below is from one clean-clone run of `.ci/run` on this machine, whi
 | core_span, core.span_db (pexp_core alone, extracted) | at least 14 dB | 14.84 dB | 14.57 dB, ff_hot | met |
 | tail_stability, tail_loop.phase_margin_deg (vi_tail alone, extracted) | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
 
-Both drawn blocks have zero DRC errors and match their schematics in LVS. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) are met. On a wider draw of 100 samples with another seed, the span's mean less 3 sigma is 14.83 dB and the law error's mean plus 3 sigma 0.79 dB at their worst corners (doc/mismatch.md, extracted core). CI's draw of 20 samples holds one sample of 0.83 dB at ff_cold, so its sigma there (0.12 dB) is above that of the wider draw (0.08 dB).
+All four configurations ended SIGNOFF PASS in that run. Both drawn blocks have zero DRC errors and match their schematics in LVS. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) are met. On a wider draw of 100 samples with another seed, the span's mean less 3 sigma is 14.83 dB and the law error's mean plus 3 sigma 0.79 dB at their worst corners (doc/mismatch.md, extracted core). CI's draw of 20 samples holds one sample of 0.83 dB at ff_cold, so its sigma there (0.12 dB) is above that of the wider draw (0.08 dB).
 
-The gain at tt (law testbench, `make law`, extracted core) runs from -0.9 dB at the bottom of the control range through +8.1 dB at mid control to +16.9 dB at the top. The THD stretch row is missed at ss_cold only, where the gain at mid control is too low for 100 mVpp out from the testbench's 200 mVpp input cap, and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.72 to 1.08 MHz in wide mode at the five corners, and M4's diode connection drawn on M3, in the schematic and the layout alike, reads a chain span of -22.4 to +9.0 dB. The crossed gate straps in pexp_core's M1/M2 array fail its LVS.
+The gain at tt (law testbench, `make law`, extracted core) runs from -0.9 dB at the bottom of the control range through +8.1 dB at mid control to +16.9 dB at the top. The THD stretch row is missed at ss_cold only, where the gain at mid control is too low for 100 mVpp out from the testbench's 200 mVpp input cap, and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.72 to 1.08 MHz in wide mode at the five corners, and M4's diode connection drawn on M3, in the schematic and the layout alike, reads a chain span of 8.48 dB at tt (function_typical). With the fault held at all five corners, in the first clean-clone run of this code, the span read -22.4 to +9.0 dB. vi_ctrl's IP and IX swapped on their way to the core read a model agreement of 15.7 to 21.1 dB. The crossed gate straps in pexp_core's M1/M2 array fail its LVS.
 
 ### Crossed corners
 
@@ -146,7 +146,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 signoff/pending lists what is open, and is empty. The THD stretch row is still missed at ss_cold, and the core still draws current with IBIAS absent (doc/failures.md).
 
-The whole of `.ci/run` took 21.1 minutes on this machine's 8 cores, of which `make test` took 21.0 minutes (112 CPU-minutes). The 200 mismatch runs of the two law testbenches and the channel's planted faults are the largest items. On a 2-core machine it would take about 60 minutes, an estimate from that CPU time that was not run.
+The whole of `.ci/run` took 21.4 minutes on this machine's 8 cores, of which `make test` took 1256 s, about 144 CPU-minutes summed from the run folders' file times. The 200 mismatch runs of the two law testbenches, which take 40 to 56 s each at the cold corners, and the chain, THD and start-up testbenches are the largest items. The first clean-clone run of this code, with the M4 fault held at all five corners, took 35.2 minutes (doc/failures.md). On a 2-core machine CI would take about 75 minutes, an estimate from that CPU time that was not run.
 
 ## Documents
 
