@@ -107,6 +107,10 @@ def main():
         noise = model.input_noise_uvrms()
         cell_poles = echoed(cell_log, "cell_pole", "gain_cell")
         buffer_poles = echoed(buffer_log, "buffer_pole", "out_buf")
+        # a failed measure keeps the deck's marker of -1
+        for name, rows in (("gain_cell", cell_poles), ("out_buf", buffer_poles)):
+            if any(len(row) != 3 or row[2] <= 0 for row in rows):
+                raise BenchError(f"{name}: a pole was not measured: {rows}")
         points = np.array(gainlaw.CONTROL_POINTS)
         model_db = model.gain_db(points)
 

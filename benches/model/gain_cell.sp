@@ -36,7 +36,7 @@ Cgn gn 0 20f
 
 .control
 set num_threads=1
-let fail = 1e6
+let fail = -1
 
 * GAIN AND OUTPUT LEVEL AGAINST IT
 * The gain is the incremental one between -0.5 mV and +0.5 mV of differential input.

@@ -25,7 +25,7 @@ Cloadn outn 0 1p
 
 .control
 set num_threads=1
-let fail = 1e6
+let fail = -1
 
 * GAIN AGAINST THE INPUT LEVEL
 dc Vdiff -0.25m 0.25m 0.5m Vlevel 1.6 3.2 0.05

@@ -127,7 +127,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
 | `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
-| `make drift` | the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
+| `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
 
@@ -142,6 +142,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
+| signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
 
 signoff/pending lists what is open, and is empty. The THD stretch row is still missed at ss_cold, and the core still draws current with IBIAS absent (doc/failures.md).

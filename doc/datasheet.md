@@ -70,7 +70,7 @@ The runs are named as follows.
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
-| drift | `make drift`: the model testbench at six temperatures, typical process, 3.3 V |
+| drift | `make drift`: `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures, typical process, 3.3 V |
 
 Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst figure is over the five corners and, where there are samples, over the samples.
 

@@ -1,6 +1,6 @@
 # Gain drift over temperature
 
-This record is written by `make drift` (model/drift.py), which runs `signoff sim signoff/lithe_gain.toml model --corner tt --at temp=-40,-15,10,27,55,85 --out build/drift -j 6`. At each temperature the model testbench makes its block runs, builds the model and simulates the channel at five control points. The process is typical and the supply 3.3 V. pexp_core and vi_tail are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
+This record is written by `make drift` (model/drift.py), which runs `signoff run signoff/extra/drift.toml`. At each temperature the model testbench makes its block runs, builds the model and simulates the channel at five control points. The process is typical and the supply 3.3 V. pexp_core and vi_tail are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
 
 ## Gain from the model, dB
 
@@ -14,15 +14,19 @@ This record is written by `make drift` (model/drift.py), which runs `signoff sim
 
 ## The model against the transistors
 
-| temperature (C) | model agreement (dB) | model span (dB) | model law error (dB) | span miss | error miss |
-|---|---|---|---|---|---|
-| -40 | 0.007 | 18.97 | 0.34 | no | no |
-| -15 | 0.007 | 18.52 | 0.32 | no | no |
-| 10 | 0.010 | 18.10 | 0.32 | no | no |
-| 27 | 0.012 | 17.83 | 0.32 | no | no |
-| 55 | 0.009 | 17.38 | 0.31 | no | no |
-| 85 | 0.010 | 16.92 | 0.30 | no | no |
+| temperature (C) | model agreement (dB) | model span (dB) | model law error (dB) |
+|---|---|---|---|
+| -40 | 0.007 | 18.97 | 0.34 |
+| -15 | 0.007 | 18.52 | 0.32 |
+| 10 | 0.010 | 18.10 | 0.32 |
+| 27 | 0.012 | 17.83 | 0.32 |
+| 55 | 0.009 | 17.38 | 0.31 |
+| 85 | 0.010 | 16.92 | 0.30 |
 
-The specification sets no limit on drift. A miss is a span below 14 dB or a law error above 1.0 dB at that temperature. The agreement is the largest difference between the model and the channel's own gain at the five control points.
+The agreement is the largest difference between the model and the channel's own gain at the five control points. The specification sets no limit on drift. The configuration holds the agreement to 0.4 dB and the model's law to the specification's span and error limits at each temperature, and signoff's verdict was PASS:
+
+- model_agreement, pass: 0.0124 dB (at most 0.4) at tt temp=27; 6 values from 0.0068 to 0.0124
+- model_span_drift, pass: 16.9213 dB (at least 14) at tt temp=85; 6 values from 16.921 to 18.966
+- model_error_drift, pass: 0.3426 dB (at most 1) at tt temp=-40; 6 values from 0.3027 to 0.3426
 
 ![gain drift](drift.png)

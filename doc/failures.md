@@ -111,3 +111,9 @@ Fix: the core's law carries its own zero, VS·(1 + x - x0)/(1 - x + x0) plus an 
 Cause: the first clean-clone run of `.ci/run` with the model testbench and its fault took 35.2 minutes on this machine's 8 cores, against the 30 minutes that CI aims at. The model testbench and its fault added about 6 CPU-minutes. The larger part was the M4 fault, which reran the chain testbench at all five corners after the rows were done, for 710 s of wall time, the faulty chain taking 572 s at ss_cold alone. The law testbenches at the cold corners ran 40 to 56 s each, against 15 to 20 s at the other corners.
 
 Fix: the M4 fault is aimed at function_typical, the same chain span at typical alone. The faulty chain missed 14 dB at all five corners in that run (-22.4 to +9.0 dB), so the typical row still catches it, at 8.48 dB. The next clean-clone run took 21.4 minutes, with 130 s for the faults.
+
+## Model spread took its samples at one corner
+
+Cause: the first mismatch rows of signoff/extra/model_spread.toml named no corners, so signoff drew the 40 samples at the first corner alone (ss_hot) and model/modelspread.py found none at ff_cold (`make model-spread`).
+
+Fix: both sample rows name ss_hot and ff_cold, with their reason.
