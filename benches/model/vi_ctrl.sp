@@ -12,8 +12,9 @@ Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * CORE INPUTS
-* IP and IX end on sources at the core's node voltages near mid control, and the
-* sources read the currents.
+* IP ends on 0.2 V, near VEXP at mid control, and IX on VDD/2, below the core's
+* 1.7 to 2.1 V there. The long PMOS copies hold x to 1e-4 between the two
+* (0.45 V and 1.95 V tried once by hand at tt), and the sources read the currents.
 Vip ip 0 0.2
 Vix ix 0 {vdd/2}
 
