@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise clean
 
 all: law
 
@@ -33,9 +33,9 @@ signoff:
 # drawn blocks, from the kit's PCells
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/pcells.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$$(mktemp -d) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_HOME=$$(mktemp -d) TMPDIR=$$(mktemp -d) \
 		$(KLAYOUT) -zz -rd output=$@ -r $<
 
 # the block runs named by the design review, each a row of its own configuration
@@ -65,6 +65,19 @@ model-spread:
 # the gain's drift over temperature at five control points, recorded in doc/drift.md
 drift:
 	$(PYTHON) model/drift.py doc/drift.md
+
+# integrator figures outside CI, recorded in doc/characterisation.md
+# OUT and JOBS pass another run folder and a core count to signoff.
+characterise: $(GDS)
+	@out=$(or $(OUT),build/signoff/lithe_gain_characterisation); log=$$(mktemp); status=0; \
+	$(SIGNOFF) run signoff/extra/characterisation.toml --out $$out $(if $(JOBS),-j $(JOBS)) > $$log 2>&1 || status=$$?; \
+	cat $$log; \
+	{ echo "# lithe-gain characterisation"; echo; \
+	  echo "Written by \`make characterise\`, which runs \`signoff run signoff/extra/characterisation.toml\` and copies the run's results table (spec/table.md). pexp_core and vi_tail are simulated from their extracted layouts (capacitance only), the other blocks from their schematics. The run ended with:"; echo; \
+	  echo "    $$(tail -n 1 $$log)"; echo; \
+	  echo "Rows with no limit are recorded, not judged. For them the column Worst holds the run's first value (tt, or its first sample), and Least and Greatest span every corner and sample."; echo; \
+	  cat $$out/spec/table.md; } > doc/characterisation.md || status=1; \
+	rm -f $$log; exit $$status
 
 clean:
 	rm -rf build

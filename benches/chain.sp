@@ -6,6 +6,8 @@ lithe_gain chain: whole channel in a transient at five control points
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 500meg
+.nodeset v(ibias)=0.8 v(xdut.nbias)=0.8
+Ren vdd en 1k
 Vmid mid_source 0 {vdd/2}
 Rmid mid_source vmid 10k
 

@@ -1,5 +1,5 @@
 * CHANNEL UNDER TEST, 1 pF ON EACH OUTPUT
 .include $ROOT/circuits/lithe_gain.spice
-Xdut vdd 0 ibias vmid vctl speed inp inn outp outn lithe_gain
+Xdut vdd 0 ibias vmid vctl speed en inp inn outp outn lithe_gain
 Cloadp outp 0 1p
 Cloadn outn 0 1p

@@ -12,7 +12,7 @@ Bix vdd ix i = 0.5u * (1 - v(xnode))
 Rix vdd ix 500meg
 
 * CORE
-Xcore vdd 0 vexp ix pexp_core
+Xcore vdd 0 vexp ix 0 pexp_core
 
 * VI_TAIL INPUT DEVICE
 Btail tail 0 v = v(vexp) + 0.7

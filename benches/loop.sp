@@ -13,7 +13,7 @@ XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 Vexp drive 0 dc 0.15 ac 1
 XRsource drive vexp 0 rppd w=1u l=770u ; core output resistance
 
-Xtail vddtail 0 nbias vexp psrc ntail vi_tail
+Xtail vddtail 0 nbias vexp psrc ntail vddtail 0 vi_tail
 
 * NEXT STAGE
 * The gain cell in wide mode loads PSRC and NTAIL, with its buffer and 1 pF loads.

@@ -12,7 +12,7 @@ XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 Vexp drive 0 dc 0.15 ac 1
 XRsource drive vexp 0 rppd w=1u l=770u ; core output resistance
 
-Xtail vdd 0 nbias vexp psrc ntail vi_tail
+Xtail vdd 0 nbias vexp psrc ntail vdd 0 vi_tail
 
 * PSRC LOAD
 * The eight PMOS sources of the gain cell in wide mode, drains held where GP and GN sit.

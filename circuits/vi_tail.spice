@@ -1,4 +1,4 @@
-.subckt vi_tail VDD VSS NBIAS VEXP PSRC NTAIL
+.subckt vi_tail VDD VSS NBIAS VEXP PSRC NTAIL ENP ENN
 
 * BIAS
 XMB pbias NBIAS VSS VSS sg13_hv_nmos w=0.4u l=4u ; 0.2 uA from NBIAS
@@ -7,8 +7,9 @@ XMBC cbias pbias VDD VDD sg13_hv_pmos w=1u l=4u ; 0.1 uA into the cascode bias d
 XMBD cbias cbias VSS VSS sg13_hv_nmos w=0.5u l=10u ; low W/L puts the fold nodes near 0.24 V
 
 * FOLDED INPUT STAGE
-* The pair sits in its own n-well (body on the common source), so the
-* common source stays near VEXP + 0.7 V and the pair keeps at least 0.35 V across it at VEXP = 40 mV.
+* The pair sits in its own n-well (body on the common source), so the common source stays near
+* VEXP + 0.7 V. At VEXP = 30 mV, below the lowest VEXP of the channel, the pair keeps 220 mV of
+* drain-source margin at ff_hot and 528 mV at ss_cold (tail_op, schematic).
 XMT tail pbias VDD VDD sg13_hv_pmos w=4u l=4u ; about 0.45 uA tail
 XM1 fold_p VEXP tail tail sg13_hv_pmos w=16u l=4u ; weak inversion, 64 um2 for 0.56 mV of threshold sigma a device
 XM2 fold_n rt tail tail sg13_hv_pmos w=16u l=4u ; separate instance for its own mismatch draw
@@ -28,7 +29,8 @@ XML2 stage1 mirror VDD VDD sg13_hv_pmos w=8u l=4u ; mirror load output
 * SECOND STAGE AND COMPENSATION
 * The PMOS common source runs at the density of the mirror diode, so stage1 sits at the
 * mirror diode voltage and the mirror halves see equal drain voltages (no systematic offset).
-XMP2 gate stage1 VDD VDD sg13_hv_pmos w=12u l=4u ; 0.3 uA common source
+XMP2 gate stage1 stage2_source VDD sg13_hv_pmos w=12u l=4u ; 0.3 uA common source
+XMP2S stage2_source ENN VDD VDD sg13_hv_pmos w=4u l=0.4u ; off with no bias, when stage1 floats
 XMN2 gate NBIAS VSS VSS sg13_hv_nmos w=0.6u l=4u ; 0.3 uA load
 * The nulling resistor is well above 1/gm of the second stage, which puts the Miller zero
 * in the left half plane, above the crossover at every corner and IE.
@@ -58,8 +60,18 @@ XMPK NTAIL cascode copy VDD sg13_hv_pmos w=8u l=1u ; holds the copy drain at the
 * level shift would cost a branch and miss by more at ss_cold.
 XMN NTAIL NTAIL VSS VSS sg13_hv_nmos w=4u l=8u ; NTAIL reference, one tail-leg unit
 * The cascode gate comes from a replica stack at one eighth of the density-matched current,
-* fed from NTAIL, so the follower keeps its whole drain headroom down to the PSRC diode.
+* so the follower keeps its whole drain headroom down to the PSRC diode. The replica's sink
+* is mirrored from its own copy of PSRC, a line that the OTA loop keeps live. Fed from NTAIL,
+* as it first was, the copy had a state with no current that nothing left.
+XMRP nrep PSRC VDD VDD sg13_hv_pmos w=1u l=8u ; IE/8 from PSRC
+XMRN nrep nrep VSS VSS sg13_hv_nmos w=0.5u l=8u ; replica sink diode
 XMRD replica replica VDD VDD sg13_hv_pmos w=1u l=8u ; PSRC replica at IE/8
 XMRK cascode cascode replica VDD sg13_hv_pmos w=1u l=1u ; one eighth of the cascode
-XMRS cascode NTAIL VSS VSS sg13_hv_nmos w=0.5u l=8u ; sinks about IE/8
+XMRS cascode nrep VSS VSS sg13_hv_nmos w=0.5u l=8u ; sinks IE/8
+
+* POWER-DOWN CLAMPS
+XMOFFP PSRC ENP VDD VDD sg13_hv_pmos w=1u l=0.4u ; PSRC at VDD, sources off
+XMOFFS stage1 ENP VDD VDD sg13_hv_pmos w=1u l=0.4u ; second stage off in power-down
+XMOFFT NTAIL ENN VSS VSS sg13_hv_nmos w=1u l=0.45u ; NTAIL at VSS, tail off
+XMOFFG gate ENN VSS VSS sg13_hv_nmos w=1u l=0.45u ; OTA output at VSS, follower off
 .ends vi_tail

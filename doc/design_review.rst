@@ -20,8 +20,9 @@ R4    Copy error between tail and PMOS sources missing from the     serious   Ta
       law budget, 4.6 times amplified at ff_hot                               NTAIL copy cascoded in vi_tail                                  law_error
 R5    A speed fault in the gain cell is caught by no row            serious   Fault planted in out_buf, low-power buffer current set so a     bandwidth_wide, with the fault
                                                                               stuck buffer reads below 1.5 MHz                                buffer_legs_from_inverter
-R6    CI time on two cores passed 30 minutes                        serious   M4 fault aimed at function_typical, law from a DC sweep         no row, CI time recorded in the project
-                                                                                                                                              overview (Sign-off)
+R6    CI time on two cores passed 30 minutes                        serious   M4 fault aimed at function_typical, law from a DC sweep         no row. CI was never run on two cores. The
+                                                                                                                                              project overview estimates about 75 minutes
+                                                                                                                                              there from the CPU time, so this stays open
 R7    Unequal drain voltages of M3/M4 and M5/M6                     minor     M3 cascoded by M3C biased from the dummy diode M4C              core_drain_match, law_error
 R8    Core needs more current than budgeted                         minor     Core budget 9.0 uA, total 29 uA                                 power
 R9    OTA input stage leaves saturation at 40 mV                    minor     Folded PMOS input stage with its own bias                       tail_input_margin, ota_stability
@@ -33,7 +34,8 @@ R13   Bias lines recover slowly after a speed toggle                minor     ch
 R14   Miller zero three to four times above crossover at the        minor     rppd nulling resistor of about 210 kOhm                         ota_stability
       lowest IE
 R15   Speed switches see 3.6 V across their gates                   minor     Stated in the project overview (Ports) and the datasheet        no row, not simulated
-R16   Open inputs leave gates floating                              minor     Pull-down on SPEED in out_buf, rppd pull of VCTL to VMID        startup (late IBIAS)
+R16   Open inputs leave gates floating                              minor     Pull-down on SPEED in out_buf, rppd pull of VCTL to VMID,       no row. Every testbench drives SPEED, VCTL
+                                                                              keeper on EN                                                    and EN, so no pin is simulated open
 R17   signoff draws the same 20 seeds at every corner               minor     Budget speaks of the worst of 20 samples at each corner         law_error
 R18   Noise split wrong, total closes                               minor     Input pair sized by its weak-inversion W/L                      noise
 R19   M1/M2 threshold mismatch missing, W/L below the models'       minor     Series stacks of 10 um segments, mismatch in the budget         law_error, with mismatch
@@ -81,3 +83,61 @@ C6    Absolute gain moves by about 7 dB over corners at one         minor     No
 ====  ============================================================  ========  ==============================================================  ==========================================
 
 The wide draw of C1 and C2 is recorded in the mismatch record, with the seed and run that made it.
+
+Review of the signed-off channel
+--------------------------------
+
+Once every row was met, what landed was reviewed again, by reading and by runs that the design
+work never used (a mismatch draw on another seed, supply and gain-step runs). A review of the
+power-down and trim plan followed (P1 to P6). P1 to P3 and P5 are met by the gain trim, which is
+not built yet.
+
+====  ============================================================  ========  ==============================================================  ==========================================
+Case  Failing case                                                  Severity  Fix                                                             Covered by
+====  ============================================================  ========  ==============================================================  ==========================================
+D1    The cascode of vi_tail's NTAIL copy was biased by a replica   serious   The replica's sink is mirrored from its own PMOS copy of PSRC,  startup and wake_up, each from the dead
+      fed from NTAIL, a loop with a zero-current state. At tt and             which the OTA loop keeps live. The startup testbench compares   core and the dead NTAIL copy as well, and
+      ss_cold the start-up testbench ended with NTAIL at 0.07 to              NTAIL and the output common mode with the DC reference, and     the fault self_biased_cascode
+      0.19 V and printed a passing time, and the extracted vi_tail            starts from both dead states held by switches in the
+      started only through its wiring capacitance.                            testbench.
+D2    The triode-runaway rows ran at ff_cold, but ff_hot is nearer  serious   M1 and M2 widened from 1.65 um to 2 um, so VS falls by about    core_vexp_top, core_vexp_monotonic,
+      runaway: VEXP 0.772 V at the top with 0.9 uA of IBIAS,                  12 % and VEXP at the top with 0.9 uA of IBIAS is 0.674 V at     core_triode_ratio, all at every corner
+      against 0.70 V.                                                         ff_hot. The bottom of the range falls to 33 mV at ss_cold.
+D3    tail_input_margin ran at its easiest corner (538 mV at        serious   The row runs at every corner, at VEXP = 30 mV, below the new    tail_input_margin at every corner
+      ss_cold against 230 mV at ff_hot).                                      lowest VEXP, and the sizing comment gives the ff_hot figure.
+D4    The copy-error fixture held NTAIL's reference drain with a    serious   The fixture feeds IE into the real NTAIL reference diode at     cell_copy_error and cell_ratio_error at
+      gain-100 controlled source.                                             its own drain voltage, with no controlled source.               every corner
+D5    vi_tail's VDD well and the input pair's well (on its common   serious   Wells on different nets at least 3.2 um apart in both           well_spacing in the pexp_core and vi_tail
+      source) were 1.60 um apart against 1.80 um (NW.b1), and the             layouts, measured by layout/well_spacing.py. The deck's blind   configurations, and a 'tool:' row in the
+      kit's DRC deck joins the two wells through the PMOS between             spot is shown by tests/cases/nw_b1_blind_spot.py (one NW.b1     pending list
+      them.                                                                   error with the wells alone, none once a PMOS joins them).
+D6    The model's agreement is a replay, because each block law     serious   The trim moves Rtrim in the transistors and only Rtrim in the   open until the gain trim lands
+      keeps its measured residual.                                            model, so the agreement becomes a prediction.
+D7    The model's block decks of one mismatch sample shared one     minor     Each block deck of a sample gets its own seed, drawn from the   model_spread record (make model-spread),
+      seed, so their draws were correlated (0.997).                           sample's seed and the block's name.                             model tests
+D8    The power testbench would report a dead channel's current.    minor     power reads wide_uw = 1e6 unless IE in the transient lies       power
+                                                                              within 5 % of its DC reference.
+D9    No low-power supply power, offset, supply rejection, gain-    minor     Testbenches for each, judged by a row where the specification   the integrator goals of the channel
+      step settling, output swing or pin capacitance.                         gives a limit and recorded by a goal where it does not.         configuration and make characterise
+D10   Rows and comments claimed more than was run (R6, R16, a       minor     R6 and R16 above say what was run. The failure note gives the   converter_low, with its sentinel
+      72-degree note, a sentinel of converter_low that passed its             review's 70.1 degrees. converter_low's sentinel is -1e6.
+      own row).
+D11   N-well capacitance to the substrate is modelled nowhere.      minor     0.2 pF added once on IX, g1 and the OTA's common source at the  no row, run recorded in the failure notes
+                                                                              corners where the loop and start-up are weakest.
+D12   No dummy beside vi_tail's NTAIL reference, an inner label     minor     Dummy added, inner label removed, shared layout code in         LVS of both blocks, model tests
+      (rt) in the top cell, 162 fF on resistor bodies, two layout             layout/pcells.py. The 162 fF is Magic's floating resistor
+      scripts repeating 50 lines, model plots labelled                        bodies, with no wire over them. Plots say model, schematic or
+      "transistors", 11 of 17 law mutants surviving the tests.                extracted, and the model tests kill 83 of 83 hand mutants.
+P1    A trim of IL cannot reach its range, since the gain goes as   serious   The trim acts on IT through an rppd string below RT.            the trim rows, with the gain trim
+      IL^-0.65.
+P2    The trim rows did not fit in CI.                              serious   Sampled search at ss_cold and ff_hot only, the 64-code sweep    a timed CI run, with the gain trim
+                                                                              outside CI.
+P3    A search at every corner hides temperature drift.             serious   Search at 27 C, code held at the corner's temperature.          trim_residual and trim_held, with the gain
+                                                                                                                                              trim
+P4    Every wake-up passed through the core's neutral state.        minor     The core's supply switch closes on ENN, which falls only with   wake_up, bias_absent_current
+                                                                              EN high and NBIAS live.
+P5    A current-output trim DAC would triple the gate area on       minor     None needed once the trim is resistive.                         wake_up
+      NBIAS.
+P6    The ideal IBIAS source drives a cut pin far above VDD.        minor     Every testbench with EN low at any time takes IBIAS from a      off_current, bias_absent_current, wake_up
+                                                                              PMOS mirror output.
+====  ============================================================  ========  ==============================================================  ==========================================

@@ -1,12 +1,15 @@
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pcells import Drawing, um  # noqa: E402
+import well_spacing  # noqa: E402
 
 # SIZES
 # device: (type, w and l of one series segment in um, parallel halves), as in the schematic
 SIZES = {
-    "M1": ("n", 1.65, 10, 1),  # triode pair, two series segments each
-    "M2": ("n", 1.65, 10, 1),
+    "M1": ("n", 2, 10, 1),  # triode pair, two series segments each
+    "M2": ("n", 2, 10, 1),
     "M3": ("n", 20, 10, 2),  # saturated pair, two series segments of two 10 um halves each
     "M4": ("n", 20, 10, 2),
     "M3C": ("n", 4, 4, 1),  # cascode and its copy on M4
@@ -20,6 +23,7 @@ SIZES = {
     "M8": ("p", 1.5, 10, 1),
     "M8R": ("p", 1.5, 10, 1),
     "MREF": ("p", 0.4, 10, 1),  # start-up reference, four series segments
+    "MSW": ("p", 8, 0.4, 1),  # supply switch
 }
 
 # ROWS
@@ -80,15 +84,16 @@ CONVERTER_LOWER = [
     ("dummy", "M7", "VDD"),
     ("M7R", "m7rb", "g1", "m7rc"),
     ("M7", "m7b", "IX", "m7c"),
-    ("M7", "m7c", "IX", "VDD"),
-    ("M7R", "m7rc", "g1", "VDD"),
+    ("M7", "m7c", "IX", "vsw"),
+    ("M7R", "m7rc", "g1", "vsw"),
     ("dummy", "M7", "VDD"),
 ]
 REFERENCE = [
     ("MREF", "sense", "g1", "mref1"),
     ("MREF", "mref1", "g1", "mref2"),
     ("MREF", "mref2", "g1", "mref3"),
-    ("MREF", "mref3", "g1", "VDD"),
+    ("MREF", "mref3", "g1", "vsw"),
+    ("MSW", "vsw", "ENN", "VDD"),
 ]
 PULLDOWN_UPPER = [
     ("dummy", "M8", "IX"),
@@ -116,11 +121,12 @@ REGIONS = [
     ("ptap", ["VSS"], [CASCODES, SATURATED_LOWER]),  # two rings keep every NMOS within 20 um of a tie (LU.b)
     ("ptap", ["VSS"], [SATURATED_UPPER, TRIODE]),
     ("ntap", ["VDD"], [MIRROR]),
-    ("ntap", ["VDD"], [REFERENCE, CONVERTER_LOWER, CONVERTER_UPPER]),
+    ("ntap", ["VDD"], [REFERENCE]),  # two rings keep every PMOS within 20 um of a tie (LU.a)
+    ("ntap", ["VDD"], [CONVERTER_LOWER, CONVERTER_UPPER]),
     ("ntap", ["g1", "IX"], [PULLDOWN_LOWER]),
     ("ntap", ["IX", "g1"], [PULLDOWN_UPPER]),
 ]
-PORTS = ["VDD", "VSS", "VEXP", "IX"]
+PORTS = ["VDD", "VSS", "VEXP", "IX", "ENN"]
 
 # GRID
 SLOT_GAP = 1.7  # Activ to Activ between segments
@@ -133,46 +139,23 @@ RING_WIDTH = {"ptap": 0.6, "ntap": 1.0}  # ntap at 1 um for the nBuLay width
 WELL_ENCLOSURE = 0.62
 WELL_GAP = 3.6  # ring to ring where two wells meet
 REGION_GAP = 3.6
+# The kit's deck misses NW.b1 where a PMOS joins two wells' nets, so wells on
+# different nets keep 3.2 um or more, which the wells bench measures.
+WELL_REGION_GAP = 4.6
 ROW_GAP = 0.8
 TRUNK_PITCH = 0.8
 TRUNK_WIDTH = 0.3
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "pSD": (14, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal3.label": (30, 25), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-
 # SETUP
 output = globals().get("output", "build/gds/pexp_core.gds")
 png = globals().get("png", "")
-pya.Library.library_by_name("SG13_dev")
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("pexp_core")
-pcells = {}
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, left, bottom, right, top_edge):
-    top.shapes(layer(name)).insert(pya.DBox(left, bottom, right, top_edge))
-
-
-def place(cell_name, params, x, y):
-    key = (cell_name, tuple(sorted(params.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(cell_name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+drawing = Drawing("pexp_core")
+box = drawing.box
+place = drawing.place
 
 
 def via(bottom, top_layer, x, y):
     place("via_stack", {"b_layer": bottom, "t_layer": top_layer, "vn_columns": 1, "vn_rows": 1}, x, y)
-
-
-def microns(value):
-    return f"{value:g}u"
 
 
 # ROW CONTENTS
@@ -213,7 +196,7 @@ def draw_devices(segments, x, y):
         device, left, gate, right = terminals(segment)
         kind, width, length = segment_size(segment)
         name = "nmosHV" if kind == "n" else "pmosHV"
-        place(name, {"w": microns(width), "l": microns(length), "ng": "1"}, x, y)
+        place(name, {"w": um(width), "l": um(length), "ng": "1"}, x, y)
         gate_x = x + 0.34 + length / 2
         box("GatPoly", gate_x - 0.15, y + width, gate_x + 0.15, y + width + 0.6)
         via("GatPoly", "Metal1", gate_x, y + width + 0.45)
@@ -240,10 +223,16 @@ tracks = {}  # (net, y): [left, right]
 rings = []  # (kind, net, left, bottom, right, top, tracks inside)
 x_start = max(RING_WIDTH.values()) + RING_MARGIN
 y = 0.0
+below = None
 for kind, ring_nets, rows in REGIONS:
+    if below:
+        wells_meet = kind == below[0] == "ntap" and ring_nets != below[1]
+        y += WELL_REGION_GAP if wells_meet else REGION_GAP
+    below = (kind, ring_nets)
     region_bottom = y
     y += RING_WIDTH[kind] + RING_MARGIN
     region_tracks = []
+    region_wells = []
     for row in rows:
         bottom_nets, top_nets = row_nets(row)
         height = max(segment_size(segment)[1] for segment in filter(None, row))
@@ -251,6 +240,9 @@ for kind, ring_nets, rows in REGIONS:
         base = y + (len(bottom_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + TRACK_CLEARANCE
         top_y = {net: base + height + TRACK_CLEARANCE + k * TRACK_PITCH for k, net in enumerate(top_nets)}
         stubs, wells = draw_devices(row, x_start, base)
+        if region_wells:
+            wells = [(min(low, left), max(high, right)) for (low, high), (left, right) in zip(region_wells, wells)]
+        region_wells = wells  # each ring spans the widest row of its region
         for net, side, x, edge in stubs:
             track_y = bottom_y[net] if side == "bottom" else top_y[net]
             low, high = sorted((edge, track_y))
@@ -261,31 +253,21 @@ for kind, ring_nets, rows in REGIONS:
             region_tracks.append((net, track_y))
         y = max(top_y.values()) + TRACK_WIDTH / 2 + ROW_GAP
     region_top = y - ROW_GAP + RING_MARGIN + RING_WIDTH[kind]
-    for net, (left, right) in zip(ring_nets, wells):
+    for net, (left, right) in zip(ring_nets, region_wells):
         rings.append((kind, net, left - RING_MARGIN - RING_WIDTH[kind], region_bottom, right + RING_MARGIN + RING_WIDTH[kind], region_top, set(region_tracks)))
-    y = region_top + REGION_GAP
+    y = region_top
 
 # GUARD RINGS
 for kind, net, left, bottom, right, top_edge, region_tracks in rings:
     width = RING_WIDTH[kind]
-    cell = "ptap1" if kind == "ptap" else "ntap1"
-    place(cell, {"w": microns(right - left), "l": microns(width)}, left, bottom)
-    place(cell, {"w": microns(right - left), "l": microns(width)}, left, top_edge - width)
-    side = top_edge - bottom - 2 * width - 0.6
-    place(cell, {"w": microns(width), "l": microns(side)}, left, bottom + width + 0.3)
-    place(cell, {"w": microns(width), "l": microns(side)}, right - width, bottom + width + 0.3)
-    for x0 in (left, right - width):
-        box("Activ", x0, bottom, x0 + width, top_edge)
-        box("Metal1", x0 + 0.08, bottom + 0.12, x0 + width - 0.08, top_edge - 0.12)
-        if kind == "ptap":
-            box("pSD", x0 - 0.03, bottom - 0.03, x0 + width + 0.03, top_edge + 0.03)
+    drawing.guard_ring(f"{kind}1", width, left, bottom, right, top_edge)
     if kind == "ntap":
         edge = WELL_ENCLOSURE
         box("NWell", left - edge, bottom - edge, right + edge, top_edge + edge)
     # tie to the ring's net where its track crosses the right side
     ties = [track_y for (track_net, track_y) in region_tracks if track_net == net]
     if not ties:
-        raise SystemExit(f"no track of {net} in the ring at {left}, {bottom}")
+        raise RuntimeError(f"no track of {net} in the ring at {left}, {bottom}")
     for track_y in ties:
         tracks[(net, track_y)][1] = max(tracks[(net, track_y)][1], right)
         via("Metal1", "Metal2", right - width / 2, track_y)
@@ -306,22 +288,12 @@ for net, (low, high) in trunk_span.items():
     x = trunk_x[net]
     box("Metal3", x - TRUNK_WIDTH / 2, low - 0.3, x + TRUNK_WIDTH / 2, high + 0.3)
     if net in PORTS:
-        top.shapes(layer("Metal3.label")).insert(pya.DText(net, pya.DTrans(x, (low + high) / 2)))
+        drawing.port_label(net, x, (low + high) / 2)
 
 # THICK OXIDE OVER THE BLOCK
-extent = top.dbbox()
+extent = drawing.top.dbbox()
 box("ThickGateOx", extent.left - 0.5, extent.bottom - 0.5, extent.right + 0.5, extent.top + 0.5)
 
-layout.write(output)
-
-# PICTURE
-if png:
-    view = pya.LayoutView()
-    view.load_layout(output, True)
-    for folder in os.environ.get("KLAYOUT_PATH", "").split(":"):
-        if os.path.exists(f"{folder}/tech/sg13g2.lyp"):
-            view.load_layer_props(f"{folder}/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    width = 900
-    view.save_image_with_options(png, width, round(width * extent.height() / extent.width()), 0, 0, 0, pya.DBox(), False)
+drawing.write(output, png)
+spacing, first, second = well_spacing.measure(output)
+print(f"pexp_core: n-wells on {first} and {second} are {spacing:.2f} um apart")

@@ -1,4 +1,9 @@
-import pya
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pcells import Drawing, um  # noqa: E402
+import well_spacing  # noqa: E402
 
 # DEVICE SIZES
 # name: (type, drain, gate, source, w, l, m, units, fingers), as in the schematic;
@@ -21,7 +26,7 @@ DEVICES = {
     "XMK2": ("n", "mirror", "cbias", "fold_n", 10, 1, 1, 2, 1),
     "XML1": ("p", "mirror", "mirror", "VDD", 8, 4, 1, 2, 1),  # two units for the common centroid
     "XML2": ("p", "stage1", "mirror", "VDD", 8, 4, 1, 2, 1),
-    "XMP2": ("p", "gate", "stage1", "VDD", 12, 4, 1, 1, 3),  # 4u fingers, the mirror's row height
+    "XMP2": ("p", "gate", "stage1", "stage2_source", 12, 4, 1, 1, 3),  # 4u fingers, the mirror's row height
     "XMN2": ("n", "gate", "NBIAS", "VSS", 0.6, 4, 1, 1, 1),
     "XMF": ("n", "PSRC", "gate", "rt", 4, 1, 1, 1, 2),
     "XMPS": ("p", "PSRC", "PSRC", "VDD", 4, 8, 2, 2, 1),  # one unit of m each
@@ -30,11 +35,18 @@ DEVICES = {
     "XMN": ("n", "NTAIL", "NTAIL", "VSS", 4, 8, 1, 1, 1),
     "XMRD": ("p", "replica", "replica", "VDD", 1, 8, 1, 1, 1),
     "XMRK": ("p", "cascode", "cascode", "replica", 1, 1, 1, 1, 1),
-    "XMRS": ("n", "cascode", "NTAIL", "VSS", 0.5, 8, 1, 1, 1),
+    "XMRP": ("p", "nrep", "PSRC", "VDD", 1, 8, 1, 1, 1),
+    "XMRN": ("n", "nrep", "nrep", "VSS", 0.5, 8, 1, 1, 1),
+    "XMRS": ("n", "cascode", "nrep", "VSS", 0.5, 8, 1, 1, 1),
+    "XMOFFP": ("p", "PSRC", "ENP", "VDD", 1, 0.4, 1, 1, 1),
+    "XMOFFS": ("p", "stage1", "ENP", "VDD", 1, 0.4, 1, 1, 1),
+    "XMP2S": ("p", "stage2_source", "ENN", "VDD", 4, 0.4, 1, 1, 1),
+    "XMOFFT": ("n", "NTAIL", "ENN", "VSS", 1, 0.45, 1, 1, 1),
+    "XMOFFG": ("n", "gate", "ENN", "VSS", 1, 0.45, 1, 1, 1),
 }
 # devices with a dummy of their own size at the end of their group
 MATCHED = {"XM1", "XM2", "XMS1A", "XMS1B", "XMS1C", "XMS2A", "XMS2B", "XMS2C", "XMK1", "XMK2", "XML1", "XML2",
-           "XMPS", "XMPC"}
+           "XMPS", "XMPC", "XMN"}
 RT = (0.5, 98, 6)  # w, l of each segment, segments
 RZ = (0.5, 100, 4)
 CC = (30, 30)
@@ -46,21 +58,22 @@ ROWS = {
         # Three segments a side cannot share one centroid, so the sinks are interleaved
         # and their centroids sit a third of a unit pitch apart.
         ["-", "XMS1A", "XMS2A", "XMS2B", "XMS1B", "XMS1C", "XMS2C", "-"],
-        ["XMN2", "XMF", "-", "XMK1", "XMK2", "XMK2", "XMK1", "-", "XMB", "XMRS", "XMBD", "XMN"],
+        ["XMOFFG", "XMN2", "XMF", "-", "XMK1", "XMK2", "XMK2", "XMK1", "-", "XMB", "XMRN", "XMRS", "XMBD", "XMOFFT",
+         "XMN", "-"],
     ],
     "p": [
-        ["XMP2", "-", "XML1", "XML2", "XML2", "XML1", "-", "XMT", "XMBP", "XMBC"],
-        ["-", "XMPS", "XMPC", "XMPC", "XMPS", "-", "XMPK", "XMRK", "XMRD"],
+        ["XMP2", "-", "XML1", "XML2", "XML2", "XML1", "-", "XMT", "XMBP", "XMBC", "XMOFFS", "XMP2S"],
+        ["-", "XMPS", "XMPC", "XMPC", "XMPS", "-", "XMPK", "XMRK", "XMRD", "XMRP", "XMOFFP"],
     ],
     "t": [
         ["-", "XM1", "XM2", "XM2", "XM1", "-"],
     ],
 }
 BODY = {"n": "VSS", "p": "VDD", "t": "tail"}
-PORTS = ["VDD", "VSS", "NBIAS", "VEXP", "PSRC", "NTAIL", "rt"]
+PORTS = ["VDD", "VSS", "NBIAS", "VEXP", "PSRC", "NTAIL", "ENP", "ENN"]
 # quiet nets between the loop's high-impedance nets
 SPINE_ORDER = ["VSS", "gate", "VDD", "stage1", "NBIAS", "null", "pbias", "rt", "cbias", "fold_p", "PSRC",
-               "fold_n", "NTAIL", "mirror", "cascode", "tail", "VEXP"]
+               "fold_n", "NTAIL", "mirror", "cascode", "tail", "VEXP", "nrep", "ENP", "ENN"]
 
 # RULES AND PITCHES
 GAP = 0.9  # between device actives
@@ -68,30 +81,16 @@ PITCH = 0.9  # metal2 tracks, wide for low coupling
 SPINE = 1.2  # metal3 spines
 RING = 1.6  # device to guard ring
 RES_PITCH = 1.4  # keeps salicide block gaps at 0.5 um
+REGION_GAP = 3.0
+# The kit's deck misses NW.b1 where a PMOS joins two wells' nets, so wells on
+# different nets keep 3.2 um or more, which the wells bench measures.
+WELL_REGION_GAP = 4.8
 
-pya.Library.library_by_name("SG13_dev")
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("vi_tail")
-LAYERS = {
-    "Activ": (1, 0), "pSD": (14, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Metal3": (30, 0), "Via2": (29, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "Metal3.label": (30, 25),
-}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def place(name, params, x, y, rotation=0):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1, rotation, False, x, y)))
-    return cell
-
-
-def um(value):
-    return f"{round(value, 3):g}u"
+output = globals().get("output", "build/gds/vi_tail.gds")
+png = globals().get("png", "")
+drawing = Drawing("vi_tail")
+box = drawing.box
+place = drawing.place
 
 
 def via1(x, y):
@@ -122,14 +121,21 @@ def mos(kind, w, l, fingers, nets, x, y):
     w = w / fingers
     for index in range(fingers + 1):
         risers.append((x + 0.15 + index * step, source if index % 2 == 0 else drain, y + 0.2))
+    length = fingers * step + 0.3
     for index in range(fingers):
         left = x + 0.34 + index * step
         centre = left + l / 2
         box("GatPoly", left, y + w, left + l, y + w + 0.63)
+        # A gate under 0.5 um leaves no metal1 space between the source and drain
+        # risers, so its contact moves past the drain on a poly strip.
+        if l < 0.5:
+            centre = x + l + 1.0
+            box("GatPoly", left, y + w + 0.33, centre + 0.15, y + w + 0.63)
+            length = centre + 0.15 - x
         box("Cont", centre - 0.08, y + w + 0.40, centre + 0.08, y + w + 0.56)
         box("Metal1", centre - 0.13, y + w + 0.35, centre + 0.13, y + w + 0.61)
         risers.append((centre, gate, y + w + 0.35))
-    return risers, fingers * step + 0.3, w
+    return risers, length, w
 
 
 # devices on one baseline, then a channel of metal2 tracks above them
@@ -164,19 +170,10 @@ def row(kind, names, y):
     return x - GAP, track_y[nets[-1]] + 0.15
 
 
-# tap strips inside the box given
+# guard ring, tied to its net's spine at one corner
 def ring(tap, x0, y0, x1, y1, net):
     width = 1.0 if tap == "ntap1" else 0.78
-    place(tap, {"w": um(x1 - x0), "l": um(width)}, x0, y0)
-    place(tap, {"w": um(x1 - x0), "l": um(width)}, x0, y1 - width)
-    # the side strips stop short of the corners to keep their contacts apart, and plain active fills the gaps
-    for x in [x0, x1 - width]:
-        place(tap, {"w": um(width), "l": um(y1 - y0 - 2 * width - 0.6)}, x, y0 + width + 0.3)
-        box("Activ", x, y0, x + width, y1)
-        if tap == "ptap1":
-            box("pSD", x - 0.03, y0 - 0.03, x + width + 0.03, y1 + 0.03)
-    for strip in [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]:
-        box("Metal1", strip[0] + 0.08, strip[1] + 0.08, strip[2] - 0.08, strip[3] - 0.08)
+    drawing.guard_ring(tap, width, x0, y0, x1, y1)
     via1(x0 + width / 2, y0 + width / 2)
     spines.setdefault(net, []).append(("stub", x0 + width / 2, y0 + width / 2))
 
@@ -185,6 +182,8 @@ def ring(tap, x0, y0, x1, y1, net):
 regions = {}
 y = 0.0
 for kind in ["n", "p", "t"]:
+    if regions:
+        y += WELL_REGION_GAP if kind == "t" else REGION_GAP
     tap = "ptap1" if kind == "n" else "ntap1"
     width = 1.0 if tap == "ntap1" else 0.78
     bottom = y
@@ -201,7 +200,6 @@ for kind in ["n", "p", "t"]:
     if kind != "n":
         box("NWell", left - 0.7, bottom - 0.7, right + 0.7, y + 0.7)
     regions[kind] = (left, bottom, right, y)
-    y += 3.0
 
 # MILLER CAPACITOR
 # bottom plate (metal5) on stage1, top plate (top metal1) on null
@@ -288,15 +286,8 @@ for net, found in spines.items():
         heights.append(height)
     box("Metal3", x - 0.15, min(heights) - 0.3, x + 0.15, max(heights) + 0.3)
     if net in PORTS:
-        top.shapes(layout.layer(*LAYERS["Metal3.label"])).insert(pya.DText(net, x, (min(heights) + max(heights)) / 2))
+        drawing.port_label(net, x, (min(heights) + max(heights)) / 2)
 
-layout.write(output)
-
-# PICTURE
-if globals().get("png"):
-    view = pya.LayoutView()
-    view.show_layout(layout, False)
-    view.load_layer_props(f"{pya.Technology.technology_by_name('sg13g2').base_path()}/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 900, 900)
+drawing.write(output, png)
+spacing, first, second = well_spacing.measure(output)
+print(f"vi_tail: n-wells on {first} and {second} are {spacing:.2f} um apart")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """The model testbench: block runs, the gain-law model, and the channel at five control points."""
 
+import hashlib
 import json
 import os
 import re
@@ -16,6 +17,7 @@ import lawfit  # noqa: E402
 
 DECKS = Path("benches/model")
 LAW_POINTS = 21
+SEED_LINE = re.compile(r"\s*\.options?\s+seed\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -32,6 +34,31 @@ def expand(path, root):
         else:
             lines.append(line)
     return lines
+
+
+# SEEDS
+# The kit draws each device's mismatch in the order of the deck, so block decks run on
+# one seed give the k-th device of every block the same draw. Each block deck of a
+# sample therefore gets its own seed, made from the sample's seed and the block's name.
+
+def block_seed(seed, name):
+    digest = hashlib.sha256(f"{seed}/{name}".encode()).digest()
+    return int.from_bytes(digest[:4], "big") % (2 ** 31 - 2) + 1
+
+
+def seeded_header(header, name, seed, folder):
+    """A copy of the corner's header with the block's own seed in place of the sample's."""
+    lines = Path(header).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if SEED_LINE.match(line)]
+    if len(found) != 1:
+        raise BenchError(f"{header}: {len(found)} seed lines under SIGNOFF_SEED={seed}, expected one")
+    sample_seed = SEED_LINE.match(lines[found[0]]).group(1)
+    if sample_seed != str(seed):
+        raise BenchError(f"{header}: seed {sample_seed}, but SIGNOFF_SEED is {seed}")
+    lines[found[0]] = f".option seed={block_seed(seed, name)}"
+    path = Path(folder) / f"{name}_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def simulate(name, folder, header, netlist, root, params=None, csparams=None):
@@ -71,6 +98,13 @@ def echoed(text, tag, name):
     return rows
 
 
+def lowest_pole(rows, name):
+    """The lowest pole over a block's poles; a failed measure keeps the deck's marker of -1."""
+    if not rows or any(len(row) != 3 or row[2] <= 0 for row in rows):
+        raise BenchError(f"{name}: a pole was not measured: {rows}")
+    return min(row[2] for row in rows)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -80,10 +114,16 @@ def main():
         print(f"modelbench: {missing.args[0]} is not set; run it as signoff's command bench", file=sys.stderr)
         return 1
     root = Path.cwd()
-    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    sampled = bool(seed)
+    seeds = {}
 
     def run(name, params=None, csparams=None):
-        return simulate(name, folder, header, netlist, root, params, csparams)
+        deck_header = header
+        if sampled:
+            deck_header = seeded_header(header, name, seed, folder)
+            seeds[name] = block_seed(seed, name)
+        return simulate(name, folder, deck_header, netlist, root, params, csparams)
 
     try:
         # BLOCK RUNS
@@ -107,10 +147,8 @@ def main():
         noise = model.input_noise_uvrms()
         cell_poles = echoed(cell_log, "cell_pole", "gain_cell")
         buffer_poles = echoed(buffer_log, "buffer_pole", "out_buf")
-        # a failed measure keeps the deck's marker of -1
-        for name, rows in (("gain_cell", cell_poles), ("out_buf", buffer_poles)):
-            if any(len(row) != 3 or row[2] <= 0 for row in rows):
-                raise BenchError(f"{name}: a pole was not measured: {rows}")
+        cell_pole = lowest_pole(cell_poles, "gain_cell")
+        buffer_pole = lowest_pole(buffer_poles, "out_buf")
         points = np.array(gainlaw.CONTROL_POINTS)
         model_db = model.gain_db(points)
 
@@ -138,9 +176,12 @@ def main():
         "cell_poles": cell_poles,
         "buffer_poles": buffer_poles,
     }
+    if sampled:
+        record["seeds"] = {"sample": seed, **seeds}
     (folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
 
     if channel_db is None:
+        print(f"block seeds of sample seed {seed}: " + ", ".join(f"{name} {value}" for name, value in seeds.items()))
         print("VCTL - VMID (V)   model (dB)   (mismatch sample, no channel run)")
         for point, left in zip(points, model_db):
             print(f"{point:+14.2f}   {left:10.3f}")
@@ -164,8 +205,8 @@ def main():
     print(f"core_offset_mv = {1e3 * core.offset:.3f}")
     print(f"rt_kohm = {1e-3 * tail.rt:.2f}")
     print(f"tail_offset_mv = {1e3 * tail.offset:.3f}")
-    print(f"cell_pole_mhz = {1e-6 * min(row[2] for row in cell_poles):.3f}")
-    print(f"buffer_pole_mhz = {1e-6 * min(row[2] for row in buffer_poles):.3f}")
+    print(f"cell_pole_mhz = {1e-6 * cell_pole:.3f}")
+    print(f"buffer_pole_mhz = {1e-6 * buffer_pole:.3f}")
     return 0
 
 

@@ -19,6 +19,7 @@ import numpy as np  # noqa: E402
 
 from gainlaw import ModelError, read_vectors  # noqa: E402
 from lawfit import LawError, fit_law  # noqa: E402
+from spread import channel_label  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lithe_gain.toml"
@@ -107,15 +108,19 @@ def read_bench(run, bench, name):
 
 
 def describe_netlist(netlists):
-    """Name the netlist as signoff labels it, with the cells taken from their layouts."""
+    """A legend label for the channel's curves, and the note's longer words for the same netlist.
+    signoff labels a run with some blocks extracted "schematic", so the drawn cells come from the
+    configuration."""
     data = tomllib.loads((ROOT / CONFIG).read_text())
     drawn = [cell for cell in data.get("cell", []) if cell.get("layout")]
-    label = ", ".join(sorted(netlists))
+    label = channel_label([cell["name"] for cell in drawn])
+    signoff_label = ", ".join(sorted(netlists))
     if not drawn:
-        return label
-    names = ", ".join(cell["name"] for cell in drawn)
+        return label, f"{label} (signoff labels the run {signoff_label})"
     kinds = sorted({cell.get("parasitics", "") for cell in drawn})
-    return f"{label} ({names} extracted, {', '.join(PARASITICS.get(kind, kind) for kind in kinds)})"
+    extraction = ", ".join(PARASITICS.get(kind, kind) for kind in kinds)
+    return label, (f"{label} ({extraction}), the other blocks schematic "
+                   f"(signoff labels the run {signoff_label})")
 
 
 # PLOTTING
@@ -126,8 +131,8 @@ def start():
     return fig, ax
 
 
-def finish(fig, ax, name, note, source):
-    ax.legend(fontsize=7, loc="best")
+def finish(fig, ax, name, note, source, label):
+    ax.legend(fontsize=7, loc="best", title=label, title_fontsize=7)
     fig.text(0.01, 0.01, note, fontsize=NOTE_FONT, color="dimgray", ha="left", va="bottom")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     path = Path(DOC) / name
@@ -136,7 +141,7 @@ def finish(fig, ax, name, note, source):
     print(f"wrote {path} from {source}")
 
 
-def plot_gain_law(laws, fits, note, source):
+def plot_gain_law(laws, fits, note, source, label):
     fig, ax = start()
     for corner, data in laws.items():
         span = fits[corner][0]
@@ -145,10 +150,10 @@ def plot_gain_law(laws, fits, note, source):
     ax.set_xlabel("VCTL - VMID (V)")
     ax.set_ylabel("gain (dB)")
     ax.set_title("Gain against control, wide mode, incremental small-signal", fontsize=9)
-    finish(fig, ax, "gain_law.png", note, source)
+    finish(fig, ax, "gain_law.png", note, source, label)
 
 
-def plot_law_error(laws, fits, note, source):
+def plot_law_error(laws, fits, note, source, label):
     fig, ax = start()
     for corner, data in laws.items():
         _, worst, slope, intercept = fits[corner]
@@ -159,10 +164,10 @@ def plot_law_error(laws, fits, note, source):
     ax.set_xlabel("VCTL - VMID (V)")
     ax.set_ylabel("distance from best straight line (dB)")
     ax.set_title("Law error, each corner against its own line, wide mode", fontsize=9)
-    finish(fig, ax, "law_error.png", note, source)
+    finish(fig, ax, "law_error.png", note, source, label)
 
 
-def plot_response(wide, low_power, values, values_path, note, source):
+def plot_response(wide, low_power, values, values_path, note, source, label):
     fig, ax = start()
     for corner in CORNERS:
         colour = COLOURS[corner]
@@ -182,10 +187,10 @@ def plot_response(wide, low_power, values, values_path, note, source):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("differential gain (dB)")
     ax.set_title("Maximum gain into 1 pF, solid wide mode, dashed low-power, dots at -3 dB", fontsize=9)
-    finish(fig, ax, "frequency_response.png", note, source)
+    finish(fig, ax, "frequency_response.png", note, source, label)
 
 
-def plot_noise(densities, values, values_path, note, source):
+def plot_noise(densities, values, values_path, note, source, label):
     fig, ax = start()
     for corner, data in densities.items():
         total = lookup(values, "noise", corner, values_path)
@@ -200,7 +205,7 @@ def plot_noise(densities, values, values_path, note, source):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/sqrt(Hz))")
     ax.set_title("Input-referred differential noise, maximum gain, wide mode, totals over the band", fontsize=9)
-    finish(fig, ax, "noise_density.png", note, source)
+    finish(fig, ax, "noise_density.png", note, source, label)
 
 
 # MAIN
@@ -223,7 +228,7 @@ def main(argv=None):
     run = ROOT / RUN
     values_path = run / "spec" / "values.csv"
     values, netlists = read_values(values_path)
-    netlist = describe_netlist(netlists)
+    label, netlist = describe_netlist(netlists)
 
     laws = read_bench(run, "law", "law.txt")
     fits = {}
@@ -237,15 +242,15 @@ def main(argv=None):
     densities = read_bench(run, "noise", "noise_density.txt")
 
     def note(bench):
-        return f"Generated by model/plots.py from {netlist}, signoff sim {bench} --samples 0"
+        return f"Generated by model/plots.py from signoff sim {bench} --samples 0, {netlist}"
 
     def source(bench):
         return Path(RUN) / "spec" / bench
 
-    plot_gain_law(laws, fits, note("law"), source("law"))
-    plot_law_error(laws, fits, note("law"), source("law"))
-    plot_response(wide, low_power, values, values_path, note("bandwidth"), source("bandwidth"))
-    plot_noise(densities, values, values_path, note("noise"), source("noise"))
+    plot_gain_law(laws, fits, note("law"), source("law"), label)
+    plot_law_error(laws, fits, note("law"), source("law"), label)
+    plot_response(wide, low_power, values, values_path, note("bandwidth"), source("bandwidth"), label)
+    plot_noise(densities, values, values_path, note("noise"), source("noise"), label)
     return 0
 
 

@@ -31,6 +31,13 @@ def drawn_cells(config):
     return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
 
 
+def channel_label(drawn):
+    """How a channel run with these cells extracted is named in plots and records."""
+    if not drawn:
+        return "channel, schematic"
+    return f"channel, {' and '.join(drawn)} extracted"
+
+
 def read_limits(config):
     """Return each row's limit as (kind, value), from the configuration and what it includes."""
     limits = {}

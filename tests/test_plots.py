@@ -104,3 +104,25 @@ def test_bad_values_fail(tmp_path, text, words):
 def test_missing_values_fail(tmp_path):
     with pytest.raises(plots.PlotError, match="cannot read .*values.csv"):
         plots.read_values(tmp_path / "values.csv")
+
+
+# LABELS
+
+def test_netlist_names_the_channel_and_its_extracted_blocks():
+    label, words = plots.describe_netlist({"schematic"})
+    assert label == "channel, pexp_core and vi_tail extracted"
+    assert words == ("channel, pexp_core and vi_tail extracted (C only), the other blocks schematic "
+                     "(signoff labels the run schematic)")
+
+
+def test_curves_carry_the_netlist(tmp_path, monkeypatch):
+    figures = []
+    monkeypatch.setattr(plots, "ROOT", tmp_path)
+    monkeypatch.setattr(plots.plt, "close", figures.append)
+    (tmp_path / "doc").mkdir()
+    data = plots.read_columns(CASES / "response_short.txt")
+    plots.plot_gain_law({"tt": data}, {"tt": (17.8, 0.3, 1.0, 0.0)}, "note", "source", "channel, X extracted")
+    legend = figures[0].axes[0].get_legend()
+    assert legend.get_title().get_text() == "channel, X extracted"
+    assert [text.get_text() for text in legend.get_texts()] == ["tt, span 17.8 dB"]
+    assert (tmp_path / "doc" / "gain_law.png").exists()

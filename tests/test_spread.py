@@ -59,3 +59,9 @@ def test_garbled_configuration_fails(tmp_path):
 
 def test_drawn_cells_are_read_from_the_configuration():
     assert spread.drawn_cells("signoff/lithe_gain.toml") == ["pexp_core", "vi_tail"]
+
+
+def test_channel_label_names_the_extracted_blocks():
+    assert spread.channel_label(["pexp_core", "vi_tail"]) == "channel, pexp_core and vi_tail extracted"
+    assert spread.channel_label(["pexp_core"]) == "channel, pexp_core extracted"
+    assert spread.channel_label([]) == "channel, schematic"

@@ -11,7 +11,7 @@ Vscale scale_set 0 1
 Bip vdd vexp I = {core_sum}*v(scale_set)*(1 + v(x_set))/2
 Bix vdd ix I = {core_sum}*v(scale_set)*(1 - v(x_set))/2
 
-Xcore vdd 0 vexp ix pexp_core
+Xcore vdd 0 vexp ix 0 pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

@@ -16,12 +16,9 @@ Ipsrc psrc 0 {ie}
 XMpsrc psrc psrc vdd vdd sg13_hv_pmos w=4u l=8u m=2
 
 * NTAIL FIXTURE
-* The servo holds the reference drain at VDD/2 - 0.5 V, as the cascode in vi_tail will.
-Intail vdd ntail_drain {ie}
-XMntail ntail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
-Vntail_base ntail_base 0 0.9
-Vntail_target ntail_target 0 {vdd/2-0.5}
-Entail ntail ntail_base ntail_drain ntail_target 100
+* The reference diode of vi_tail, fed with IE as its cascoded copy feeds it, so it sits at its own drain voltage.
+Intail vdd ntail {ie}
+XMntail ntail ntail 0 0 sg13_hv_nmos w=4u l=8u
 
 * INPUTS
 Vinp inp_source 0 dc {vdd/2} ac 0.5

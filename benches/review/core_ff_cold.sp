@@ -12,8 +12,9 @@ Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * BLOCKS
-Xctrl vdd 0 ibias vmid vctl vexp ix nbias vi_ctrl
-Xcore vdd 0 vexp ix pexp_core
+Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn vi_ctrl
+Ven en 0 {vdd}
+Xcore vdd 0 vexp ix enn pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

@@ -12,8 +12,9 @@ Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * BLOCKS
-Xctrl vdd 0 ibias vmid vctl vexp ix nbias vi_ctrl
-Xcore vdd 0 vexp ix pexp_core
+Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn vi_ctrl
+Ven en 0 {vdd}
+Xcore vdd 0 vexp ix enn pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 
@@ -36,7 +37,7 @@ let vds2_mv = 1e6
 let vds_diff_mv = 1e6
 let vds_diff_low_mv = 1e6
 let vds_diff_high_mv = 1e6
-let v_low = 1e6
+let v_low = -1e6
 let v_high = -1e6
 if length(d1) = 3
   let vds1_mv = 1000 * d1[1]
@@ -76,10 +77,12 @@ if best > 0
 end
 
 * SWING MARGIN
-* A failed v_low reads 1e6 and turns the margin negative, and a failed v_limit gives -1e6.
+* A failed sweep or threshold probe leaves the margin at -1e6.
 let v_margin = -1e6
 if v_limit < 1e5
-  let v_margin = v_limit - $v_low_text
+  if $v_low_text > -1e5
+    let v_margin = v_limit - $v_low_text
+  end
 end
 
 echo "vds1_mv = $vds1_text"

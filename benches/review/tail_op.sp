@@ -8,8 +8,8 @@ Ibias vdd nbias 1u
 XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode of vi_ctrl
 XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
-Vexp vexp 0 0.04
-Xtail vddtail 0 nbias vexp psrc ntail vi_tail
+Vexp vexp 0 0.03
+Xtail vddtail 0 nbias vexp psrc ntail vddtail 0 vi_tail
 
 * IE AND COPY PROBES
 * Each probe unit has its drain held at its reference's drain, so it carries exactly

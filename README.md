@@ -81,20 +81,27 @@ The model testbench (model/modelbench.py, the bench `model`) runs each block alo
 | VMID | input | VDD/2 | drives gates and the VCTL pull; source resistance at most 10 kOhm |
 | VCTL | input | VMID - 0.5 V to VMID + 0.5 V | gain rises with VCTL; pulled to VMID by an rppd of about 1.1 MOhm (1.0 at res bcs, 1.3 at res wcs); source resistance at most 10 kOhm |
 | SPEED | input | VSS for low power, VDD for wide mode | pulled down inside by about 50 nA, so an open pin gives low-power mode |
+| EN | input | VSS for power-down, VDD for on | held low inside by a keeper that lets go once the pin is driven high, so an open pin gives power-down |
 | INP, INN | input | common mode VMID | |
 | OUTP, OUTN | output | common mode about 1.2 to 2.0 V | each drives 1 pF |
 
 The VCTL pull loads VMID. A VMID taken from a high-impedance divider moves with VCTL and shrinks the span, so the VMID source must stay at or below 10 kOhm. In the law testbench at tt with the VMID source raised from 10 kOhm to 5 MOhm, the span fell from 16.7 dB to 2.9 dB (schematic, run by hand on a copy of the testbench).
 
-An open VCTL gives mid gain. The speed inverters and leg switches see the full supply across their gates, which is 3.6 V at the top of the supply range, above the kit's 3.3 V rating for these devices.
+An open VCTL gives mid gain. The speed and enable inverters, the leg switches and the power-down switches see the full supply across their gates, which is 3.6 V at the top of the supply range. The process specification gives the thick-oxide devices for a 3.3 V supply and a drain-source breakdown of at least 5.3 V, and names no other gate limit.
+
+### Power-down
+
+With EN low every current is off. vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy in the channel. The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. The line ENN stays high until NBIAS carries bias, so it also covers an absent IBIAS with EN high. It opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD. At wake-up the core waits for bias, and the channel returns to its operating point without passing through the core's neutral state.
+
+The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mirror output (benches/mirror.inc), because an ideal current source would drive the cut pin hundreds of volts above VDD.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
-| vi_ctrl | circuits/vi_ctrl.spice | master NMOS diode stack for IBIAS (NBIAS), NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
-| pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device; drawn |
-| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy; drawn |
+| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, bias sense for ENN, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
+| pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
+| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
 
@@ -102,12 +109,16 @@ circuits/lithe_gain.spice only connects them. pexp_core has one port for VEXP, w
 
 ## Layout
 
-pexp_core and vi_tail, with RT and the Miller capacitor, are drawn by one KLayout script each from the kit's SG13_dev PCells (`make layout` writes build/gds/). The matched groups are common-centroid or interleaved rows with a dummy at each end: M1/M2, M3/M4 (each 20 um segment as two 10 um halves, point-symmetric over two rows), M5/M6, the converter with its replica, the OTA input pair, its mirror and fold sinks, and the PSRC diode with its copy. RT is one row of six rppd segments with a dummy at each end. Each device group has its own guard ring, and every port is labelled on Metal3 in the top cell. Wiring is drawn by the scripts, with no router.
+pexp_core and vi_tail, with RT and the Miller capacitor, are drawn by one KLayout script each from the kit's SG13_dev PCells (`make layout` writes build/gds/), with the code they share in layout/pcells.py. The matched groups are common-centroid or interleaved rows with a dummy at each end: M1/M2, M3/M4 (each 20 um segment as two 10 um halves, point-symmetric over two rows), M5/M6, the converter with its replica, the OTA input pair, its mirror and fold sinks, the PSRC diode with its copy, and the NTAIL reference. RT is one row of six rppd segments with a dummy at each end. Each device group has its own guard ring, and only the ports are labelled, on Metal3, in the top cell. Wiring is drawn by the scripts, with no router.
 
-| block | area | wiring capacitance (Magic, C only) | sign-off alone |
-|---|---|---|---|
-| pexp_core | 17,285 um2 | 705 fF | core_span, DRC, LVS |
-| vi_tail | 15,882 um2 | 556 fF | tail_stability, DRC, LVS |
+N-wells on different nets are kept at least 3.2 um apart. The kit's KLayout DRC deck joins two wells through the source and drain of a PMOS between their nets and then does not report NW.b1 (1.8 um), which tests/cases/nw_b1_blind_spot.py shows: its two wells 1.6 um apart give one NW.b1 error alone and none once a PMOS joins them. layout/well_spacing.py measures the least distance between wells on different nets, tracing each well to its net through its own taps, and the row well_spacing of each block's configuration holds it. The deck's blind spot stands as a 'tool:' row in signoff/pending.
+
+| block | area | wiring capacitance (Magic, C only) | least well spacing | sign-off alone |
+|---|---|---|---|---|
+| pexp_core | 19,523 um2 | 742 fF | 3.36 um | core_span, well_spacing, DRC, LVS |
+| vi_tail | 17,385 um2 | 661 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
+
+Of vi_tail's wiring capacitance, 162 fF is Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net of about 12.6 fF. No wiring crosses them.
 
 ![pexp_core](doc/pexp_core_layout.png) ![vi_tail](doc/vi_tail_layout.png)
 

@@ -14,13 +14,15 @@ Cause: the IBIAS pin node of vi_ctrl had no capacitance but that of its 1 kOhm p
 
 Fix: an estimated wire load of 10 fF on the IBIAS pin, which a routed pin has anyway. This cleared tt and ff_hot.
 
-## Core runs and cycles with IBIAS absent (open)
+## Core ran and cycled with IBIAS absent
 
 Cause: the converter, its replica and the start-up reference of pexp_core run straight from VDD, so the core draws 0.9 to 3.9 uA with IBIAS absent, and with IP and IX at zero its M3, M5, M6, M4 loop is neutral. The start-up device then lifts the loop, lets go, and the loop decays again. At ff_cold during the 1 ms VDD ramp the node `sense` swings between 0.1 and 0.6 V, and the transient ended with "timestep too small" (startup testbench, ff_cold).
 
 Fix: none that holds yet. The startup testbench runs with abstol 1e-14 A and chgtol 1e-17 C, tighter than the defaults, and then passes at every corner. At ff_cold the same run also passed with a 1 pF capacitor on the bench's IBIAS source, or with an ideal resistor in place of the 1 kOhm rppd pin resistor of vi_ctrl, so the pA cycling meets the resistor model there. The core still draws current with IBIAS absent, which the plan does not allow.
 
 Attempt 1: the converter and its replica drew from a PMOS switch driven by the loop's own M5/M6 gate, held off by a weak keeper while the loop was off, and the start-up device was replaced by a kick fed from IX. With IBIAS absent the core drew under 1 nA at every corner and nothing cycled, and the law at tt held (0.298 dB of error). But at ss_cold no DC operating point of the channel could be found on the law sweep (gmin stepping, source stepping and the transient operating point all failed, `signoff sim signoff/lithe_gain.toml law --corner ss_cold`), so the change was taken out.
+
+Fix: the converter, its replica and the start-up reference now hang from one PMOS switch, XMSW, whose gate is ENN. vi_ctrl holds ENN high until NBIAS carries bias, and holds NBIAS at VSS whenever EN is low, so the core waits for bias at every start and draws nothing with IBIAS absent. The startup testbench runs with the default tolerances again. Supply currents with IBIAS absent are in the row bias_absent_current.
 
 ## Speed inverter in out_buf drove nothing
 
@@ -80,7 +82,7 @@ Fix: the fold sinks are three 6u x 10u segments each, the OTA input pair 16u x 4
 
 Cause: with the OTA mirror at 12u x 6u and the second stage at 18u x 6u, the phase margin of the vi_tail loop fell to 38 degrees at ff_hot and 42 degrees at ff_cold (loop testbench, schematic, Miller capacitor of 0.5 pF). The larger input pair alone cost 9 degrees at ff_hot.
 
-Fix: the mirror is 8u x 4u and the second stage 12u x 4u, and the Miller capacitor is 30u x 30u (about 1.4 pF), so the crossover falls to 0.2 to 0.6 MHz, below the mirror pole. The margin is then 72 degrees at ff_hot and 82 degrees at ff_cold on the schematic.
+Fix: the mirror is 8u x 4u and the second stage 12u x 4u, and the Miller capacitor is 30u x 30u (about 1.4 pF), so the crossover falls to 0.2 to 0.6 MHz, below the mirror pole. The margin on the schematic of that time was 70.1 degrees at ff_hot (loop testbench, as run in the review of the signed-off channel), and 82 degrees at ff_cold.
 
 ## Span fell when the tail sinks grew
 
@@ -117,3 +119,71 @@ Fix: the M4 fault is aimed at function_typical, the same chain span at typical a
 Cause: the first mismatch rows of signoff/extra/model_spread.toml named no corners, so signoff drew the 40 samples at the first corner alone (ss_hot) and model/modelspread.py found none at ff_cold (`make model-spread`).
 
 Fix: both sample rows name ss_hot and ff_cold, with their reason.
+
+## Dead NTAIL copy passed the start-up row
+
+Cause: the cascode of vi_tail's NTAIL copy took its gate from a replica stack whose only sink was an NMOS on NTAIL itself. With no current in NTAIL the replica carried none, the cascode stayed off and NTAIL stayed dead. The startup testbench compared only IE and M4's VGS with the DC reference, so it printed a passing time with the gain cell's tail dead (design review of the signed-off channel, D1).
+
+Fix: the replica's sink XMRS is mirrored from its own PMOS copy of PSRC (XMRP, XMRN), a line that the OTA loop keeps live. The startup and wake_up testbenches also start from the dead NTAIL copy, held by switches in the testbench through the operating point, and from the dead core. The old wiring is planted as the fault self_biased_cascode.
+
+## Triode pair near runaway at ff_hot
+
+Cause: with 0.9 uA of IBIAS, VEXP at VCTL = VMID + 0.5 V reached 0.772 V at ff_hot against the 0.70 V budget, while the row had been judged at ff_cold only (core_ff_cold, schematic).
+
+Attempt 1: M1 and M2 at w = 1.9 um (from 1.65 um) gave 0.6999 V at ff_hot, with no margin. VEXP does not scale with 1/Kn near runaway.
+
+Fix: M1 and M2 at w = 2.2 um gave 0.624 V, and 2.0 um gives 0.674 V with M1 at 0.73 of its VDSsat. We kept 2.0 um, because VEXP at the bottom of the range falls with the same factor (33 mV at ss_cold at 2.0 um, 30 mV at 2.2 um) and the OTA's offset weighs more there. tail_op now checks the input stage at 30 mV.
+
+## OTA second stage drew 160 uA in power-down
+
+Cause: the first power-down clamps pulled the OTA output to VSS. With NBIAS at VSS the folded stage has no current, its output stage1 floated low and the PMOS second stage XMP2 turned fully on against the clamp. The supply current with EN low was 160 uA at tt, and 37 uA with EN high and IBIAS absent, where the clamps were released (powerdown, schematic).
+
+Fix: stage1 is clamped to VDD with EN low, and the second stage's source hangs from a switch XMP2S whose gate is ENN, so it is off whenever bias is absent. The current with EN low is now 1.4 to 20 nA over the corners.
+
+## Bias-present logic stopped the operating point
+
+Cause: ENN was first buffered by two inverters from the bias sense node. The operating point of the startup testbench then failed at every corner: gmin stepping, source stepping and the transient operating point all stopped with a timestep too small.
+
+Fix: ENN is the sense node itself, driven by the NMOS on NBIAS against the weak pull-up, with no inverter after it. It sits near 0.1 V with bias present (44 mV at ss_cold, 98 mV at ff_cold), which turns the core's switch and XMP2S fully on and the NMOS clamps off. The operating point then converges directly at every corner.
+
+## Bias sense slows the DC sweeps (open)
+
+Cause: with ENN taken from the bias sense, each gmin-stepping solve in the law testbench takes about three times as many iterations, because the sense node follows NBIAS with a high gain while Newton moves NBIAS. A law run at ss_cold took about 5 CPU-minutes against about 100 s with ENN driven from EN alone (two samples, schematic, `signoff sim` with a copy of the cells). The same count of gmin steppings (six a run) was needed in both. This costs CI about a third more time.
+
+Attempt 1: ENN buffered by two inverters from the sense node. The operating point failed at every corner (see "Bias-present logic stopped the operating point").
+
+Attempt 2: the sense node driving only the core's switch, with the OTA's second stage switched by its own bias line pbias. The law run at ss_cold was as slow, and with IBIAS absent the OTA's output floated high on leakage and drove the follower, for 21 to 27 uA (powerdown, schematic).
+
+Attempt 3: no sense node at all, with the converter returned to VSS through an NMOS foot whose gate is NBIAS. The sweeps ran at full speed, but with the foot open the converter's diodes pulled IX and g1 up to VDD less a threshold, so M1 and M2 conducted hard and the M3, M5, M6, M4 loop lit without IP. The supply current was 5.5 to 14 uA with EN low and 21 to 41 uA with IBIAS absent (powerdown, schematic).
+
+The channel keeps the sense node of the fix above, which meets every row. A sense whose output is a low-impedance line (a PMOS diode fed by an NBIAS copy, as vi_tail's pbias) would be smooth for Newton, but it leaves the OTA's output to leakage with IBIAS absent, as attempt 2 showed, and needs its own clamp.
+
+## IBIAS pin stopped transients when the cut closed
+
+Cause: vi_ctrl kept its 1 kOhm rppd pin resistor in series with the new cut switch. With EN rising, the wake_up testbench stopped at ff_hot with a timestep too small at the IBIAS pin. Removing the rppd alone did not help.
+
+Fix: the cut switch now separates IBIAS and NBIAS by itself, and the testbenches' mirror source carries 1 pF on its output for its device and routing, as a real reference does.
+
+## Wake-up reference at ff_cold from a transient operating point
+
+Cause: with IBIAS from the PMOS mirror, Newton iteration found no operating point at ff_cold, and ngspice fell back on a transient operating point that left the OTA unsettled (VEXP 0.135 V against 0.94 V on RT). Every wake-up then read as no wake-up against that reference (wake_up, schematic).
+
+Fix: a nodeset on the IBIAS pin, the mirror's reference node and NBIAS lets Newton converge at every corner. The testbenches also refuse a reference whose RT voltage is not within 5 mV of VEXP.
+
+## N-well junctions left out of the netlists
+
+Cause: the wells of the converter (on IX), of its replica (on g1) and of the OTA input pair (on its common source) float with their nets, and neither the MOS models nor the capacitance-only extraction carry their junction to the substrate (design review of the signed-off channel, D11).
+
+Fix: none kept in the netlist. We ran the loop and start-up testbenches once with 0.2 pF from each of the three nets to VSS, at the corners where each is weakest (schematic, `signoff sim` on a copy of each testbench). The loop's phase margin moved from 69.9 to 70.3 degrees at ff_hot and from 79.0 to 79.7 degrees at ff_cold. The start-up time moved from 18.6 to 17.1 us at ff_cold and from 17.4 to 13.6 us at ss_cold, and every start still reached its DC reference. Both figures move toward more margin, so the netlists without the junctions are the conservative ones.
+
+## Start-up testbench stopped at ff_cold with the default tolerances
+
+Cause: once the tighter tolerances were taken out (see "Core ran and cycled with IBIAS absent"), the 10 us and 1 ms ramps at ff_cold stopped with a timestep too small at EN or at its inverter's output, 13 us after IBIAS arrived, while the channel started (startup, schematic). A 5 fF wire load on that inverter's output, a shunt resistance on every node and a larger gmin did not help.
+
+Fix: the testbench runs with abstol 1e-14 A and chgtol 1e-17 C again, and then passes at every corner.
+
+## Fault builds failed in parallel
+
+Cause: two planted faults rebuild a GDS each, and signoff runs them at once. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one KLayout run removed a file that the other was reading, and both builds stopped with a missing `/tmp/..._pre.py` (`signoff run signoff/lithe_gain.toml`, faults).
+
+Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR).
