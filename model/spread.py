@@ -45,8 +45,9 @@ def read_limits(config):
     while pending:
         path = pending.pop()
         data = tomllib.loads(path.read_text())
-        if "include" in data:
-            pending.append(ROOT / data["include"])
+        included = data.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            pending.append(ROOT / name)
         for row in data.get("spec", []):
             if "min" in row:
                 limits[row["name"]] = ("min", float(row["min"]))

@@ -139,6 +139,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
 | `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
+| `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
 
@@ -148,23 +149,27 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the model testbench and three planted faults |
-| signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, and the crossed gate-strap fault |
-| signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability |
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and five planted faults |
+| signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, and the crossed gate-strap fault |
+| signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability, well_spacing |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
 | signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
+| signoff/extra/characterisation.toml | models | the integrator's figures with mismatch samples or long transients, run by `make characterise` and not by CI |
 
-signoff/pending lists what is open, and is empty. The THD stretch row is still missed at ss_cold, and the core still draws current with IBIAS absent (doc/failures.md).
+The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
+
+signoff/pending lists what is open. Its one row is a 'tool:' row: the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
 The whole of `.ci/run` took 21.4 minutes on this machine's 8 cores, of which `make test` took 1256 s, about 144 CPU-minutes summed from the run folders' file times. The 200 mismatch runs of the two law testbenches, which take 40 to 56 s each at the cold corners, and the chain, THD and start-up testbenches are the largest items. The first clean-clone run of this code, with the M4 fault held at all five corners, took 35.2 minutes (doc/failures.md). On a 2-core machine CI would take about 75 minutes, an estimate from that CPU time that was not run.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan and of the first cut, each finding's fix and the row that covers it.
+- doc/design_review.rst: the reviews of the plan, of the first cut, of the signed-off channel and of the power-down and trim plan, each finding's fix and the row that covers it.
 - doc/datasheet.md: the datasheet, with its curves (`make plots`).
 - doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
+- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise`.
 - doc/failures.md: each design failure met, with its cause and fix.

@@ -31,10 +31,11 @@ The SPEED pin scales the gain cell's tail, its loads and the buffer's current by
 | VMID | analog voltage | in | VDD/2 | source resistance at most 10 kOhm |
 | VCTL | analog voltage | in | VMID - 0.5 V to VMID + 0.5 V | source resistance at most 10 kOhm; pulled to VMID inside by about 1.1 MOhm |
 | SPEED | static logic | in | VSS (low power) or VDD (wide) | pulled down inside by about 50 nA |
+| EN | static logic | in | VSS (power-down) or VDD (on) | held low inside by a keeper that lets go once the pin is driven high; 1 kOhm source in the testbenches |
 | INP, INN | analog voltage | in | common mode VMID | 1 kOhm source each in the testbenches |
 | OUTP, OUTN | analog voltage | out | common mode about 1.2 to 2.0 V | 1 pF to VSS each |
 
-The gain rises with VCTL. An open VCTL gives mid gain and an open SPEED gives low-power mode. The VCTL pull loads VMID, so a VMID taken from a high-impedance divider moves with VCTL and shrinks the span. With a 5 MOhm VMID source the span fell to 2.9 dB at tt (law testbench, schematic, run once by hand on a copy of the testbench), which is why both sources are limited to 10 kOhm.
+The gain rises with VCTL. An open VCTL gives mid gain, an open SPEED gives low-power mode and an open EN gives power-down. The VCTL pull loads VMID, so a VMID taken from a high-impedance divider moves with VCTL and shrinks the span. With a 5 MOhm VMID source the span fell to 2.9 dB at tt (law testbench, schematic, run once by hand on a copy of the testbench), which is why both sources are limited to 10 kOhm.
 
 ## Default conditions
 
@@ -49,6 +50,7 @@ Every figure below is taken at these conditions unless its row says otherwise.
 | VMID | VDD/2 through 10 kOhm |
 | VCTL | VMID + 0.5 V (maximum gain) for bandwidth, noise and power |
 | SPEED | VDD through 1 kOhm (wide mode) |
+| EN | VDD through 1 kOhm (on) |
 | inputs | differential about VMID, 1 kOhm each side |
 | load | 1 pF from each output to VSS |
 
