@@ -4,8 +4,6 @@
 
 * SUPPLY SWITCH
 * The converter, its replica and the start-up reference share one switch, so they see the same drop.
-* ENN falls only with EN high and bias present, so the core waits for NBIAS at wake-up and draws
-* nothing with IBIAS absent.
 XMSW vsw ENN VDD VDD sg13_hv_pmos w=8u l=0.4u ; under 1 mV at the largest converter current
 
 * CONVERTER

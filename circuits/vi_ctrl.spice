@@ -3,13 +3,13 @@
 .param rd_length=1400u
 
 * ENABLE BUFFER
-* The keeper holds an open or low EN at VSS while en_n is high, and lets go once EN is driven high,
+* The keeper holds an open or low EN at VSS while ENN is high, and lets go once EN is driven high,
 * so it draws nothing from a high EN. EN starts low at power-up, because nothing lifts it.
-XMENKEEP EN en_n VSS VSS sg13_hv_nmos w=0.4u l=10u ; weak keeper, overdriven through 1 kOhm
-XMENNP en_n EN VDD VDD sg13_hv_pmos w=1u l=0.4u
-XMENNN en_n EN VSS VSS sg13_hv_nmos w=1u l=0.45u
-XMENPP ENP en_n VDD VDD sg13_hv_pmos w=1u l=0.4u
-XMENPN ENP en_n VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMENKEEP EN ENN VSS VSS sg13_hv_nmos w=0.4u l=10u ; weak keeper, overdriven through 1 kOhm
+XMENNP ENN EN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XMENNN ENN EN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMENPP ENP ENN VDD VDD sg13_hv_pmos w=1u l=0.4u
+XMENPN ENP ENN VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * BIAS MASTER
 * In power-down the master is cut from IBIAS and NBIAS is held at VSS, which turns off every
@@ -17,23 +17,11 @@ XMENPN ENP en_n VSS VSS sg13_hv_nmos w=1u l=0.45u
 * The cut also keeps IBIAS and NBIAS separate nets, where a 1 kOhm rppd stood before. That
 * rppd stopped transients with a timestep too small at the pin whenever the cut closed.
 XMCUT IBIAS ENP NBIAS VSS sg13_hv_nmos w=2u l=0.45u ; master cut from IBIAS
-XMHOLD NBIAS en_n VSS VSS sg13_hv_nmos w=1u l=0.45u ; NBIAS at VSS in power-down
+XMHOLD NBIAS ENN VSS VSS sg13_hv_nmos w=1u l=0.45u ; NBIAS at VSS in power-down
 * The span scales with Ib, so the master and the tail sinks are the same 128 um2 stack,
 * two 4u x 8u pairs in series, W/L of 0.5 as the first cut's single master.
 XMBIASA NBIAS NBIAS mbias VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, 1 uA, drain half
 XMBIASB mbias NBIAS VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, source half
-
-* BIAS PRESENT
-* ENN switches the core's supply, vi_tail's second stage and its NMOS clamps. It stays high
-* while NBIAS is absent, whether EN is low (NBIAS held at VSS) or IBIAS is missing, since an
-* OTA with no bias would drive its follower hard. It is the sense node itself, with no
-* inverter after it, so the operating point stays easy to find.
-* The sense copy can sink twice the master current, far above the pull-up's 0.1 to 0.5 uA.
-XMBIASOK ENN NBIAS VSS VSS sg13_hv_nmos w=4u l=4u ; bias sense
-XMPULLA ENN VSS pull1 VDD sg13_hv_pmos w=0.4u l=10u ; weak pull-up, drain segment
-XMPULLB pull1 VSS pull2 VDD sg13_hv_pmos w=0.4u l=10u ; weak pull-up
-XMPULLC pull2 VSS pull3 VDD sg13_hv_pmos w=0.4u l=10u ; weak pull-up
-XMPULLD pull3 VSS VDD VDD sg13_hv_pmos w=0.4u l=10u ; weak pull-up, source segment
 
 * TAIL SINKS
 XMT1A tail_ctl NBIAS mt1 VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib = 1 uA, copy of the master stack

@@ -30,7 +30,7 @@ XML2 stage1 mirror VDD VDD sg13_hv_pmos w=8u l=4u ; mirror load output
 * The PMOS common source runs at the density of the mirror diode, so stage1 sits at the
 * mirror diode voltage and the mirror halves see equal drain voltages (no systematic offset).
 XMP2 gate stage1 stage2_source VDD sg13_hv_pmos w=12u l=4u ; 0.3 uA common source
-XMP2S stage2_source ENN VDD VDD sg13_hv_pmos w=4u l=0.4u ; off with no bias, when stage1 floats
+XMP2S stage2_source ENN VDD VDD sg13_hv_pmos w=4u l=0.4u ; second stage off in power-down, when stage1 floats
 XMN2 gate NBIAS VSS VSS sg13_hv_nmos w=0.6u l=4u ; 0.3 uA load
 * The nulling resistor is well above 1/gm of the second stage, which puts the Miller zero
 * in the left half plane, above the crossover at every corner and IE.
@@ -71,7 +71,7 @@ XMRS cascode nrep VSS VSS sg13_hv_nmos w=0.5u l=8u ; sinks IE/8
 
 * POWER-DOWN CLAMPS
 XMOFFP PSRC ENP VDD VDD sg13_hv_pmos w=1u l=0.4u ; PSRC at VDD, sources off
-XMOFFS stage1 ENP VDD VDD sg13_hv_pmos w=1u l=0.4u ; second stage off in power-down
+XMOFFS stage1 ENP VDD VDD sg13_hv_pmos w=1u l=0.4u ; stage1 at VDD in power-down
 XMOFFT NTAIL ENN VSS VSS sg13_hv_nmos w=1u l=0.45u ; NTAIL at VSS, tail off
 XMOFFG gate ENN VSS VSS sg13_hv_nmos w=1u l=0.45u ; OTA output at VSS, follower off
 .ends vi_tail

@@ -134,8 +134,9 @@ P2    The trim rows did not fit in CI.                              serious   Sa
                                                                               outside CI.
 P3    A search at every corner hides temperature drift.             serious   Search at 27 C, code held at the corner's temperature.          trim_residual and trim_held, with the gain
                                                                                                                                               trim
-P4    Every wake-up passed through the core's neutral state.        minor     The core's supply switch closes on ENN, which falls only with   wake_up, bias_absent_current
-                                                                              EN high and NBIAS live.
+P4    Every wake-up passed through the core's neutral state.        minor     Open. The core's supply switch closes on EN alone. A bias       wake_up (met), bias_absent_current
+                                                                              sense that closed it on NBIAS met every row but slowed the      (open, in the pending list)
+                                                                              DC sweeps past CI's time (failure notes).
 P5    A current-output trim DAC would triple the gate area on       minor     None needed once the trim is resistive.                         wake_up
       NBIAS.
 P6    The ideal IBIAS source drives a cut pin far above VDD.        minor     Every testbench with EN low at any time takes IBIAS from a      off_current, bias_absent_current, wake_up

@@ -91,7 +91,9 @@ An open VCTL gives mid gain. The speed and enable inverters, the leg switches an
 
 ### Power-down
 
-With EN low every current is off. vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy in the channel. The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. The line ENN stays high until NBIAS carries bias, so it also covers an absent IBIAS with EN high. It opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD. At wake-up the core waits for bias, and the channel returns to its operating point without passing through the core's neutral state.
+With EN low every current is off. vi_ctrl buffers EN into ENP and ENN, cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy in the channel. The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
+
+With EN high and IBIAS absent the channel still draws current, because the core's converter is self-biased and vi_tail's OTA drives its follower with no bias. The row bias_absent_current stays open in signoff/pending, with its attempts in doc/failures.md.
 
 The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mirror output (benches/mirror.inc), because an ideal current source would drive the cut pin hundreds of volts above VDD.
 

@@ -153,6 +153,7 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 
 ## Limits of use
 
-- The speed inverters and the leg switches in gain_cell and out_buf see the full supply across their gates. At 3.6 V this is above the kit's 3.3 V rating for the sg13_hv devices. No other device sees a full-rail gate voltage. This stress was not simulated or judged.
-- The pseudo-exponential core still draws current with IBIAS absent (0.9 to 3.9 uA over the corners in the schematic start-up runs recorded among the design failures), where the plan has every current off. The channel starts by itself when IBIAS arrives after the supply (start-up testbench, IBIAS applied 50 us after the ramp).
-- The law error grows toward the fast cold corner, where x reaches about 0.55 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget. Among the model's 10,000 drawn channels at ff_cold one exceeded 1.0 dB, at 1.009 dB. The model's spread there is wider than the transistors' (sigma 0.087 dB against 0.079 dB), and none of the transistors' 100 samples exceeded 0.76 dB.
+- The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
+- The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
+- The absolute gain is not trimmed. M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
+- The mismatch record (spread run) and the crossed-corner run were made on the first signed-off channel and were not run again on this one.

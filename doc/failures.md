@@ -14,7 +14,7 @@ Cause: the IBIAS pin node of vi_ctrl had no capacitance but that of its 1 kOhm p
 
 Fix: an estimated wire load of 10 fF on the IBIAS pin, which a routed pin has anyway. This cleared tt and ff_hot.
 
-## Core ran and cycled with IBIAS absent
+## Core runs and cycles with IBIAS absent (open)
 
 Cause: the converter, its replica and the start-up reference of pexp_core run straight from VDD, so the core draws 0.9 to 3.9 uA with IBIAS absent, and with IP and IX at zero its M3, M5, M6, M4 loop is neutral. The start-up device then lifts the loop, lets go, and the loop decays again. At ff_cold during the 1 ms VDD ramp the node `sense` swings between 0.1 and 0.6 V, and the transient ended with "timestep too small" (startup testbench, ff_cold).
 
@@ -22,7 +22,7 @@ Fix: none that holds yet. The startup testbench runs with abstol 1e-14 A and chg
 
 Attempt 1: the converter and its replica drew from a PMOS switch driven by the loop's own M5/M6 gate, held off by a weak keeper while the loop was off, and the start-up device was replaced by a kick fed from IX. With IBIAS absent the core drew under 1 nA at every corner and nothing cycled, and the law at tt held (0.298 dB of error). But at ss_cold no DC operating point of the channel could be found on the law sweep (gmin stepping, source stepping and the transient operating point all failed, `signoff sim signoff/lithe_gain.toml law --corner ss_cold`), so the change was taken out.
 
-Fix: the converter, its replica and the start-up reference now hang from one PMOS switch, XMSW, whose gate is ENN. vi_ctrl holds ENN high until NBIAS carries bias, and holds NBIAS at VSS whenever EN is low, so the core waits for bias at every start and draws nothing with IBIAS absent. The startup testbench runs with the default tolerances again. Supply currents with IBIAS absent are in the row bias_absent_current.
+The power-down switches now cut the core with EN low, but with EN high and IBIAS absent the core and the OTA still draw current. The attempts on that case are recorded in "Channel draws current with IBIAS absent".
 
 ## Speed inverter in out_buf drove nothing
 
@@ -138,25 +138,25 @@ Fix: M1 and M2 at w = 2.2 um gave 0.624 V, and 2.0 um gives 0.674 V with M1 at 0
 
 Cause: the first power-down clamps pulled the OTA output to VSS. With NBIAS at VSS the folded stage has no current, its output stage1 floated low and the PMOS second stage XMP2 turned fully on against the clamp. The supply current with EN low was 160 uA at tt, and 37 uA with EN high and IBIAS absent, where the clamps were released (powerdown, schematic).
 
-Fix: stage1 is clamped to VDD with EN low, and the second stage's source hangs from a switch XMP2S whose gate is ENN, so it is off whenever bias is absent. The current with EN low is now 1.4 to 20 nA over the corners.
+Fix: stage1 is clamped to VDD with EN low, and the second stage's source hangs from a switch XMP2S whose gate is ENN, so the second stage is off in power-down.
 
 ## Bias-present logic stopped the operating point
 
-Cause: ENN was first buffered by two inverters from the bias sense node. The operating point of the startup testbench then failed at every corner: gmin stepping, source stepping and the transient operating point all stopped with a timestep too small.
+Cause: ENN was first buffered by two inverters from a bias sense node, an NMOS on NBIAS against a weak PMOS pull-up. The operating point of the startup testbench then failed at every corner: gmin stepping, source stepping and the transient operating point all stopped with a timestep too small.
 
-Fix: ENN is the sense node itself, driven by the NMOS on NBIAS against the weak pull-up, with no inverter after it. It sits near 0.1 V with bias present (44 mV at ss_cold, 98 mV at ff_cold), which turns the core's switch and XMP2S fully on and the NMOS clamps off. The operating point then converges directly at every corner.
+Fix: ENN is taken from EN alone by a CMOS inverter, and the bias sense was taken out (see "Channel draws current with IBIAS absent").
 
-## Bias sense slows the DC sweeps (open)
+## Channel draws current with IBIAS absent (open)
 
-Cause: with ENN taken from the bias sense, each gmin-stepping solve in the law testbench takes about three times as many iterations, because the sense node follows NBIAS with a high gain while Newton moves NBIAS. A law run at ss_cold took about 5 CPU-minutes against about 100 s with ENN driven from EN alone (two samples, schematic, `signoff sim` with a copy of the cells). The same count of gmin steppings (six a run) was needed in both. This costs CI about a third more time.
+Cause: with EN high and IBIAS absent, NBIAS falls to VSS and every NBIAS copy stops, but two parts keep drawing current. The core's converter and its replica are self-biased diode paths from VDD to VSS. In vi_tail the folded stage's output stage1 floats with no bias, the second stage drives the OTA's output high and the follower carries a current set only by the PSRC diode. The row bias_absent_current (at most 100 nA) stays open, with the figure of the landed design given in the pending list.
 
-Attempt 1: ENN buffered by two inverters from the sense node. The operating point failed at every corner (see "Bias-present logic stopped the operating point").
+Attempt 1: the converter and its replica drew from a switch driven by the loop's own M5/M6 gate (see "Core runs and cycles with IBIAS absent").
 
-Attempt 2: the sense node driving only the core's switch, with the OTA's second stage switched by its own bias line pbias. The law run at ss_cold was as slow, and with IBIAS absent the OTA's output floated high on leakage and drove the follower, for 21 to 27 uA (powerdown, schematic).
+Attempt 2: a bias sense in vi_ctrl, an NMOS on NBIAS against a weak PMOS pull-up, drove ENN, and so the core's supply switch, a switch in the OTA's second stage and vi_tail's clamps. With two inverters after the sense node, the operating point failed at every corner. With the sense node itself as ENN the row was met at every corner (1.4 to 20 nA, schematic), but each gmin-stepping solve then took far more iterations, because the sense node follows NBIAS with a high gain while Newton moves NBIAS. Law runs at ss_cold took 8 to 13 CPU-minutes in a clean-clone CI run, against about 100 s without the sense, which would have taken CI past an hour, so that run was stopped.
 
-Attempt 3: no sense node at all, with the converter returned to VSS through an NMOS foot whose gate is NBIAS. The sweeps ran at full speed, but with the foot open the converter's diodes pulled IX and g1 up to VDD less a threshold, so M1 and M2 conducted hard and the M3, M5, M6, M4 loop lit without IP. The supply current was 5.5 to 14 uA with EN low and 21 to 41 uA with IBIAS absent (powerdown, schematic).
+Attempt 3: no sense node, the converter returned to VSS through an NMOS foot whose gate is NBIAS, and the OTA's second stage switched by its own bias line pbias. The sweeps ran at full speed, but with the foot open the converter's diodes pulled IX and g1 up to VDD less a threshold, M1 and M2 conducted hard and the M3, M5, M6, M4 loop lit without IP: 5.5 to 14 uA with EN low and 21 to 41 uA with IBIAS absent. With the switch at the top and the sense only on it, the OTA's output still floated high on leakage, for 21 to 27 uA (powerdown, schematic).
 
-The channel keeps the sense node of the fix above, which meets every row. A sense whose output is a low-impedance line (a PMOS diode fed by an NBIAS copy, as vi_tail's pbias) would be smooth for Newton, but it leaves the OTA's output to leakage with IBIAS absent, as attempt 2 showed, and needs its own clamp.
+A sense whose output is a low-impedance line, a PMOS diode fed by an NBIAS copy as vi_tail's pbias is, would not slow Newton. It can switch the core's supply, but the OTA's output then needs a clamp that the same line can turn on, which none of the attempts had.
 
 ## IBIAS pin stopped transients when the cut closed
 
@@ -178,7 +178,7 @@ Fix: none kept in the netlist. We ran the loop and start-up testbenches once wit
 
 ## Start-up testbench stopped at ff_cold with the default tolerances
 
-Cause: once the tighter tolerances were taken out (see "Core ran and cycled with IBIAS absent"), the 10 us and 1 ms ramps at ff_cold stopped with a timestep too small at EN or at its inverter's output, 13 us after IBIAS arrived, while the channel started (startup, schematic). A 5 fF wire load on that inverter's output, a shunt resistance on every node and a larger gmin did not help.
+Cause: once the tighter tolerances were taken out, while the core still had a bias sense, the 10 us and 1 ms ramps at ff_cold stopped with a timestep too small at EN or at its inverter's output, 13 us after IBIAS arrived, while the channel started (startup, schematic). A 5 fF wire load on that inverter's output, a shunt resistance on every node and a larger gmin did not help.
 
 Fix: the testbench runs with abstol 1e-14 A and chgtol 1e-17 C again, and then passes at every corner.
 
