@@ -21,39 +21,35 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-Every figure below is from one clean-clone run of `.ci/run` on this machine, which runs `signoff run` on every configuration in signoff/. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". The row model_agreement holds the Python model, built from block runs at each corner, against that channel. Rows with mismatch hold CI's fixed draw of 20 samples at every corner, and the 3-sigma rows judge the mean and sigma of that draw. The worst corner is named.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-20) on the channel with power-down, which ran `signoff run` on signoff/lithe_gain.toml. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. That run failed: at ss_cold, mismatch sample 20, six points of the law sweep found no operating point by Newton iteration and took ngspice's transient operating point, and their gains were wrong, so the law rows failed there. The nominal modes testbench at ss_cold read a 9.7 dB mode step for the same reason. The cause was a nodeset in the testbenches' steady sources, which was then taken out. The law testbench at ss_cold on the same 20 samples then held every sample, but the whole CI was not run again (doc/failures.md, "Operating points at ss_cold").
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| gain_span, law.span_db, 20 samples a corner | at least 14 dB | 17.82 dB (mean) | 14.69 dB, ss_hot sample 2 | met |
-| gain_span_3sigma | mean less 3 sigma at least 14 dB | 16.35 dB | 14.42 dB, ss_hot | met |
-| law_error, law.error_db, 20 samples a corner | at most 1.0 dB | 0.34 dB (mean) | 0.83 dB, ff_cold sample 20 | met |
-| law_error_3sigma | mean plus 3 sigma at most 1.0 dB | 0.49 dB | 0.95 dB, ff_cold | met |
-| gain_span_low_power, law_low_power.span_db, 20 samples a corner | at least 14 dB | 17.97 dB (mean) | 14.86 dB, ss_hot sample 2 | met |
-| gain_span_low_power_3sigma | mean less 3 sigma at least 14 dB | 16.52 dB | 14.54 dB, ss_hot | met |
-| law_error_low_power, law_low_power.error_db, 20 samples a corner | at most 1.0 dB | 0.33 dB (mean) | 0.80 dB, ff_cold sample 20 | met |
-| law_error_low_power_3sigma | mean plus 3 sigma at most 1.0 dB | 0.46 dB | 0.87 dB, ff_cold | met |
-| bandwidth_wide, bandwidth.wide_mhz | at least 1.5 MHz | 2.41 MHz | 2.05 MHz, ss_hot | met |
-| bandwidth_low_power, bandwidth.low_power_khz | at least 300 kHz | 701 kHz | 587 kHz, ss_hot | met |
-| noise, noise.input_uvrms | at most 100 uVrms | 19.8 uVrms | 28.7 uVrms, ss_hot | met |
-| power, power.wide_uw | at most 170 uW | 92.4 uW | (typical only) | met |
-| ota_stability, loop.phase_margin_deg | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
-| startup, startup.settle_us | at most 100 us | 21.8 us | 25.3 us, ff_hot | met |
-| function_typical, chain.span_db | at least 14 dB | 17.82 dB | (typical only) | met |
-| function_corners, chain.span_db | at least 14 dB | 17.82 dB | 15.51 dB, ss_hot | met |
-| mode_step, modes.step_db (stretch) | at most 0.5 dB | 0.17 dB | 0.27 dB, ff_cold | met |
-| thd, thd.thd_db (stretch) | at most -40 dB | -59.7 dB at 99.8 mVpp | -33.4 dB at 93.7 mVpp, ss_cold | missed at ss_cold |
-| model_agreement, model.agreement_db | at most 0.4 dB | 0.012 dB | 0.013 dB, ff_cold | met |
-| core_span, core.span_db (pexp_core alone, extracted) | at least 14 dB | 14.84 dB | 14.57 dB, ff_hot | met |
-| tail_stability, tail_loop.phase_margin_deg (vi_tail alone, extracted) | at least 60 deg | 75.6 deg | 67.3 deg, ff_hot | met |
+| row | limit | worst, where | status in that run |
+|---|---|---|---|
+| gain_span, law.span_db, 20 samples a corner | at least 14 dB | 14.87 dB, ss_hot sample 18 (low-power mode) | no value at ss_cold sample 20 |
+| law_error, law.error_db | at most 1.0 dB | | no value at ss_cold sample 20 |
+| bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
+| bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
+| noise | at most 100 uVrms | 32.8 uVrms, ss_hot | met |
+| power (tt only) | at most 170 uW | 89.3 uW | met |
+| ota_stability | at least 60 deg | 66.8 deg, ff_hot | met |
+| startup, also from the dead core and the dead NTAIL copy | at most 100 us | 27.0 us, ff_hot | met |
+| function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.56 dB at ss_hot | met |
+| model_agreement | at most 0.4 dB | 0.010 dB, ss_cold | met |
+| off_current, EN low | at most 100 nA | 3.5 nA, tt | met |
+| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.6 uA, ff_cold | missed, open in the pending list |
+| wake_up, from power-down and from both dead states | at most 50 us | 15.3 us, ff_cold | met |
+| mode_step (stretch) | at most 0.5 dB | 9.72 dB, ss_cold | missed |
+| thd (stretch) | at most -40 dB | -29.0 dB, ss_cold | missed |
+| supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 44.4 to 110.5 uW over the corners | recorded |
+| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.2 to 57.1 uW | recorded |
+| VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
+| VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.6 fF | recorded |
 
-All four configurations ended SIGNOFF PASS in that run. Both drawn blocks have zero DRC errors and match their schematics in LVS. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) are met. On a wider draw of 100 samples with another seed, the span's mean less 3 sigma is 14.83 dB and the law error's mean plus 3 sigma 0.79 dB at their worst corners (doc/mismatch.md, extracted core). CI's draw of 20 samples holds one sample of 0.83 dB at ff_cold, so its sigma there (0.12 dB) is above that of the wider draw (0.08 dB).
-
-The gain at tt (law testbench, `make law`, extracted core) runs from -0.9 dB at the bottom of the control range through +8.1 dB at mid control to +16.9 dB at the top. The THD stretch row is missed at ss_cold only, where the gain at mid control is too low for 100 mVpp out from the testbench's 200 mVpp input cap, and the gain cell is no longer at its linear point. With the channel's planted faults, the buffer legs driven from the first speed inverter read 0.72 to 1.08 MHz in wide mode at the five corners, and M4's diode connection drawn on M3, in the schematic and the layout alike, reads a chain span of 8.48 dB at tt (function_typical). With the fault held at all five corners, in the first clean-clone run of this code, the span read -22.4 to +9.0 dB. vi_ctrl's IP and IX swapped on their way to the core read a model agreement of 15.7 to 21.1 dB. The crossed gate straps in pexp_core's M1/M2 array fail its LVS.
+The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in a run on the working tree. The mismatch record on the wide draw (`make spread`) was made on the first signed-off channel and was not run again.
 
 ### Crossed corners
 
-The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml`, SIGNOFF PASS). The worst figures were:
+The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml`, SIGNOFF PASS). That run was made on the first signed-off channel, before power-down and the wider triode pair, and was not made again. Its worst figures were:
 
 | figure | limit | worst | where |
 |---|---|---|---|
@@ -71,6 +67,8 @@ The locked corners tie slow devices to the low supply and the high-resistance pa
 model/gainlaw.py builds the channel's gain from the five blocks' own runs. x comes from vi_ctrl's law, n·RD·Ib·x + 2·n·UT·artanh(x) = VCTL - VMID - offset. pexp_core gives VEXP = VS·(1 + x - x0)/(1 - x + x0) + offset, where x0 is the core's own zero. vi_tail gives IE = (VEXP - offset)/RT and the tail copy IT. The gain cell's gain is IT/(2·IL) against IE, and the followers' gain is taken against their input level. Each law keeps its measured departure from its equation, so inside the swept ranges the model follows the block runs' own curves. The input noise is composed from the gain cell's input density and the buffer's output density.
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
+
+`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). With independent blocks the drawn spread is wider than the channel's own, which the mismatch record gives for the first signed-off channel: the law error's sigma is 0.023 dB against 0.016 dB at ss_hot, and 0.101 dB against 0.079 dB at ff_cold, where the means agree (0.546 dB against 0.553 dB). Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB.
 
 ## Ports
 

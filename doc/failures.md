@@ -187,3 +187,9 @@ Fix: the testbench runs with abstol 1e-14 A and chgtol 1e-17 C again, and then p
 Cause: two planted faults rebuild a GDS each, and signoff runs them at once. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so one KLayout run removed a file that the other was reading, and both builds stopped with a missing `/tmp/..._pre.py` (`signoff run signoff/lithe_gain.toml`, faults).
 
 Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR).
+
+## Operating points at ss_cold (open)
+
+Cause: in the clean-clone CI run of the channel with power-down, the law testbench at ss_cold, mismatch sample 20, found no operating point by Newton iteration at six points of its sweep. ngspice took its transient operating point there, which left the channel unsettled, and three of the 21 gains were wrong (for example -88.6 dB at VMID + 0.45 V), so the line fit refused the sweep and the law rows failed at that sample in both modes. The nominal modes testbench at ss_cold read a mode step of 9.7 dB for the same reason. The operating points of the first signed-off channel converged at these points.
+
+Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix.
