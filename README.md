@@ -162,7 +162,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its one row is a 'tool:' row: the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
-The whole of `.ci/run` took 21.4 minutes on this machine's 8 cores, of which `make test` took 1256 s, about 144 CPU-minutes summed from the run folders' file times. The 200 mismatch runs of the two law testbenches, which take 40 to 56 s each at the cold corners, and the chain, THD and start-up testbenches are the largest items. The first clean-clone run of this code, with the M4 fault held at all five corners, took 35.2 minutes (doc/failures.md). On a 2-core machine CI would take about 75 minutes, an estimate from that CPU time that was not run.
+The first signed-off channel's `.ci/run` took 21.4 minutes on this machine's 8 cores. The clean-clone run of the channel with power-down took 35.8 minutes for the rows of signoff/lithe_gain.toml alone (2145 s), and was stopped in that configuration's faults after 52 minutes, so CI now runs past its 30-minute aim (doc/failures.md, "CI past 30 minutes"). The law testbenches at the cold corners, the start-up testbench with its four starts, and the start-up fault, which reruns it at every corner, are the largest items. On a 2-core machine CI would take well over an hour; that was not run.
 
 ## Documents
 
@@ -171,5 +171,5 @@ The whole of `.ci/run` took 21.4 minutes on this machine's 8 cores, of which `ma
 - doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
-- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise`.
+- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on an earlier state of the power-down design (vi_ctrl and vi_tail have changed since), and not written again.
 - doc/failures.md: each design failure met, with its cause and fix.

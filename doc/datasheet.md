@@ -68,7 +68,8 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-20, which runs `signoff run` on every configuration in signoff/; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-20, which runs `signoff run` on every configuration in signoff/; the figures are in its build/signoff/NAME/. This run was made on the first signed-off channel, before power-down |
+| CI-EN | `.ci/run` on a clean clone, 2026-12-20, on the channel with power-down. It failed at ss_cold, mismatch sample 20, where the law sweep took transient operating points (design failures, "Operating points at ss_cold"), so its law rows are not given here |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
@@ -99,6 +100,32 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.93 dB | ss_hot | model | model-spread |
 
 The stretch row for THD is missed at ss_cold only. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. Low-power supply power was not simulated.
+
+### The channel with power-down
+
+The table above is the first signed-off channel. The channel with power-down differs in M1 and M2 of the core, vi_tail's cascode bias and clamps, and vi_ctrl's enable buffer. Its figures from the CI-EN run (extracted):
+
+| parameter | limit | typical | worst | where |
+|---|---|---|---|---|
+| -3 dB bandwidth, wide mode | at least 1.5 MHz | | 2.05 MHz | ss_hot |
+| -3 dB bandwidth, low-power mode | at least 300 kHz | | 586 kHz | ss_hot |
+| input-referred noise, 1 kHz to 1 MHz | at most 100 uVrms | | 32.8 uVrms | ss_hot |
+| supply power, wide mode, maximum gain | at most 170 uW | 89.3 uW | typical only | tt |
+| supply power, low-power mode, maximum gain | none | 67.8 uW | 110.5 uW | ff_cold |
+| supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | over the corners |
+| phase margin of the vi_tail loop | at least 60 deg | | 66.8 deg | ff_hot |
+| start-up, ramps and both dead states | at most 100 us | | 27.0 us | ff_hot |
+| channel span in a transient, five control points | at least 14 dB | 17.9 dB | 15.56 dB | ss_hot |
+| model's agreement with the channel | at most 0.4 dB | | 0.010 dB | ss_cold |
+| supply current with EN low | at most 100 nA | | 3.5 nA | tt |
+| supply current with EN high and IBIAS absent | at most 100 nA | | 60.6 uA, missed | ff_cold |
+| wake-up from EN rising and from both dead states | at most 50 us | | 15.3 us | ff_cold |
+| VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners |
+| VCTL input capacitance at mid control | none | 152.6 fF | 153.6 fF | over the corners |
+
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.6 uA over the corners, an open row with its attempts among the design failures.
+
+The input offset and the supply rejection to the differential output on 20 mismatch samples, the gain-step settling and the largest output at 1 % THD are recorded by `make characterise` (the characterisation record). That record was written during the design of power-down, on an earlier state of vi_ctrl and vi_tail, and was not made again on this one.
 
 ### The model against the transistors
 

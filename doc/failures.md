@@ -193,3 +193,9 @@ Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR).
 Cause: in the clean-clone CI run of the channel with power-down, the law testbench at ss_cold, mismatch sample 20, found no operating point by Newton iteration at six points of its sweep. ngspice took its transient operating point there, which left the channel unsettled, and three of the 21 gains were wrong (for example -88.6 dB at VMID + 0.45 V), so the line fit refused the sweep and the law rows failed at that sample in both modes. The nominal modes testbench at ss_cold read a mode step of 9.7 dB for the same reason. The operating points of the first signed-off channel converged at these points.
 
 Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix.
+
+## CI past 30 minutes (open)
+
+Cause: the clean-clone CI run of the channel with power-down spent 2145 s on the rows of signoff/lithe_gain.toml alone and was stopped in its faults after 52 minutes, against 21.4 minutes for the whole of the first signed-off channel's CI. The law testbenches at the cold corners took longer a run than before, the start-up testbench runs four starts at every corner, and the planted self-biased cascode reruns it at every corner. In that run the fault read no start (1e6) at tt, ss_cold and ss_hot before the run was stopped, and the planted missing converter switch read 3.3 to 12.1 uA with EN low at the five corners.
+
+Fix: none yet. Moving the start-up fault to the nominal corners or shortening the law testbench's sweeps would each change what a row holds, and was not done.
