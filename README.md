@@ -21,7 +21,7 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-20) on the channel with power-down, which ran `signoff run` on signoff/lithe_gain.toml. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. That run failed: at ss_cold, mismatch sample 20, six points of the law sweep found no operating point by Newton iteration and took ngspice's transient operating point, and their gains were wrong, so the law rows failed there. The nominal modes testbench at ss_cold read a 9.7 dB mode step for the same reason. The cause was a nodeset in the testbenches' steady sources, which was then taken out. The law testbench at ss_cold on the same 20 samples then held every sample, but the whole CI was not run again (doc/failures.md, "Operating points at ss_cold").
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-20) on the channel with power-down, which ran `signoff run` on signoff/lithe_gain.toml. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. That run failed: at ss_cold, mismatch sample 20, six points of the law sweep found no operating point by Newton iteration and took ngspice's transient operating point, and their gains were wrong, so the law rows failed there. The nominal modes testbench at ss_cold read a 9.7 dB mode step for the same reason. A nodeset in the testbenches' steady sources made it worse and was taken out. The wide-mode law testbench at ss_cold then held all 20 samples, but the low-power one still missed at sample 16 (law error 1.78 dB), so the law rows at ss_cold are still open and CI still fails there (doc/failures.md, "Operating points at ss_cold").
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|

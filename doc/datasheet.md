@@ -69,7 +69,7 @@ The runs are named as follows.
 | run | command |
 |---|---|
 | CI | `.ci/run` on a clean clone, 2026-12-20, which runs `signoff run` on every configuration in signoff/; the figures are in its build/signoff/NAME/. This run was made on the first signed-off channel, before power-down |
-| CI-EN | `.ci/run` on a clean clone, 2026-12-20, on the channel with power-down. It failed at ss_cold, mismatch sample 20, where the law sweep took transient operating points (design failures, "Operating points at ss_cold"), so its law rows are not given here |
+| CI-EN | `.ci/run` on a clean clone, 2026-12-20, on the channel with power-down. It failed at ss_cold, mismatch sample 20, where the law sweep took transient operating points, and the law rows at ss_cold are still open (design failures, "Operating points at ss_cold"), so its law rows are not given here |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |

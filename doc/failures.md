@@ -192,7 +192,7 @@ Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR).
 
 Cause: in the clean-clone CI run of the channel with power-down, the law testbench at ss_cold, mismatch sample 20, found no operating point by Newton iteration at six points of its sweep. ngspice took its transient operating point there, which left the channel unsettled, and three of the 21 gains were wrong (for example -88.6 dB at VMID + 0.45 V), so the line fit refused the sweep and the law rows failed at that sample in both modes. The nominal modes testbench at ss_cold read a mode step of 9.7 dB for the same reason. The operating points of the first signed-off channel converged at these points.
 
-Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. At tt, ss_hot, ff_cold and ff_hot, the law and law_low_power testbenches on the same 20 samples meet every law row without the nodeset (worst span 14.87 dB at ss_hot, worst law error 0.77 dB at ff_cold, same command). The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix, and the nominal modes testbench at ss_cold still reads a 22 dB step without the nodeset, from two transient operating points.
+Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. At tt, ss_hot, ff_cold and ff_hot, the law and law_low_power testbenches on the same 20 samples meet every law row without the nodeset (worst span 14.87 dB at ss_hot, worst law error 0.77 dB at ff_cold, same command). The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix, and the nominal modes testbench at ss_cold still reads a 22 dB step without the nodeset, from two transient operating points. The low-power law testbench at ss_cold on the same samples still misses at sample 16, with a law error of 1.78 dB (mean plus 3 sigma 1.38 dB), so the law rows at ss_cold are not met yet and CI still fails there. The first signed-off channel converged at every one of these points, so the cause lies in this design's changes to vi_ctrl (the EN buffer, the keeper and the cut between the ideal IBIAS source and NBIAS), vi_tail or the core, and was not found.
 
 ## CI past 30 minutes (open)
 
