@@ -194,7 +194,7 @@ Cause: in the clean-clone CI run of the channel with power-down, the law testben
 
 Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. At tt, ss_hot, ff_cold and ff_hot, the law and law_low_power testbenches on the same 20 samples meet every law row without the nodeset (worst span 14.87 dB at ss_hot, worst law error 0.77 dB at ff_cold, same command). The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix, and the nominal modes testbench at ss_cold still reads a 22 dB step without the nodeset, from two transient operating points. The low-power law testbench at ss_cold on the same samples still misses at sample 16, with a law error of 1.78 dB (mean plus 3 sigma 1.38 dB), so the law rows at ss_cold are not met yet and CI still fails there. The first signed-off channel converged at every one of these points, so the cause lies in this design's changes to vi_ctrl (the EN buffer, the keeper and the cut between the ideal IBIAS source and NBIAS), vi_tail or the core, and was not found.
 
-Two runs on copies of the cells narrowed it down (nominal modes testbench at ss_cold, `signoff sim` with a configuration that points at the copies, schematic). The step read 0.116 dB, as in the first signed-off channel, both with the cut switch XMCUT replaced by a 1 Ohm resistor and with the EN keeper XMENKEEP and the NBIAS hold XMHOLD left out. With all three in place it read 22 dB. So the operating point is lost through the power-down path of the bias master, most likely a state that Newton reaches during gmin or source stepping, with NBIAS held or cut. Which of the devices is needed to lose it was not run.
+Two runs on copies of the cells narrowed it down (nominal modes testbench at ss_cold, `signoff sim` with a configuration that points at the copies, schematic). The step read 0.116 dB, as in the first signed-off channel, both with the cut switch XMCUT replaced by a 1 Ohm resistor and with the EN keeper XMENKEEP and the NBIAS hold XMHOLD left out. With all three in place it read 22 dB. So the operating point is lost through the power-down path of the bias master, most likely a state that Newton reaches during gmin or source stepping, with NBIAS held or cut. Two more runs left out the keeper alone and the hold alone, and each read 0.116 dB again. The keeper and the hold share ENN, so a Newton state with ENN high latches EN low through the keeper and holds NBIAS at VSS, and the channel is dead in it. Taking the keeper off ENN, or the hold off ENN, is the next change to make and verify against off_current, wake_up and the law rows.
 
 ## CI past 30 minutes (open)
 
