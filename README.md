@@ -45,7 +45,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
 | VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.6 fF | recorded |
 
-The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in a run on the working tree. The mismatch record on the wide draw (`make spread`) was made on the first signed-off channel and was not run again.
+The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in a run on the working tree made during the design of power-down, before the last change to vi_ctrl's EN buffer and bias sense; that configuration was not run again on the final design. The mismatch record on the wide draw (`make spread`) was made on the first signed-off channel and was not run again.
 
 ### Crossed corners
 
