@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise startup-schematic clean
 
 all: law
 
@@ -65,6 +65,10 @@ model-spread:
 # the gain's drift over temperature at five control points, recorded in doc/drift.md
 drift:
 	$(PYTHON) model/drift.py doc/drift.md
+
+# start-up row and its planted fault on the schematic of every block, outside CI
+startup-schematic:
+	$(SIGNOFF) run signoff/extra/schematic_startup.toml
 
 # integrator figures outside CI, recorded in doc/characterisation.md
 # OUT and JOBS pass another run folder and a core count to signoff.

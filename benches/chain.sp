@@ -28,6 +28,7 @@ Rinn inn_source inn 1k
 
 .control
 set num_threads=1
+optran 1 1 1 100n 200u 0
 tran 20n 700u 0 50n
 let out = v(outp) - v(outn)
 linearize out

@@ -4,6 +4,7 @@ lithe_gain modes: gain step between the modes at five control points
 
 .control
 set num_threads=1
+optran 1 1 1 100n 200u 0
 op
 let supply = v(vdd)
 set supply_text = "$&supply"

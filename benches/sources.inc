@@ -3,6 +3,15 @@
 .include $ROOT/benches/channel.inc
 Vdd vdd 0 {vdd}
 
+* CONVERGENCE
+* A sweep point may take more than the default 50 Newton iterations from its
+* neighbour, and ngspice then starts that point from scratch, which fails at
+* ss_cold about one time in ten. An operating point that still fails falls back
+* on a transient from zero, which each deck's optran command runs for 200 us,
+* four times the wake-up limit, since the default 10 us ends before the channel
+* has started.
+.option itl2=200
+
 * mid-rail and control through 10k
 Vmid mid_source 0 {vdd/2}
 Rmid mid_source vmid 10k

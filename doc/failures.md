@@ -188,13 +188,18 @@ Cause: two planted faults rebuild a GDS each, and signoff runs them at once. The
 
 Fix: the Makefile gives each KLayout run a temporary folder of its own (TMPDIR).
 
-## Operating points at ss_cold (open)
+## Operating points at ss_cold
 
-Cause: in the clean-clone CI run of the channel with power-down, the law testbench at ss_cold, mismatch sample 20, found no operating point by Newton iteration at six points of its sweep. ngspice took its transient operating point there, which left the channel unsettled, and three of the 21 gains were wrong (for example -88.6 dB at VMID + 0.45 V), so the line fit refused the sweep and the law rows failed at that sample in both modes. The nominal modes testbench at ss_cold read a mode step of 9.7 dB for the same reason. The operating points of the first signed-off channel converged at these points.
+Cause: in the clean-clone CI run of the channel with power-down, the law testbench at ss_cold found no operating point at some points of its sweeps, and ngspice fell back on its transient operating point, which left the channel unsettled. Three of 21 gains of one sample were wrong (for example -88.6 dB at VMID + 0.45 V), the low-power law at sample 16 read a law error of 1.78 dB, and the nominal modes testbench read a mode step of 22 dB (extracted core). A nodeset on the IBIAS pin and NBIAS in the steady sources had made this worse and was taken out first.
 
-Fix: the testbenches' steady sources (benches/drive.inc) had gained a nodeset on the IBIAS pin and NBIAS, which ngspice applies to every operating point, also inside the sweeps. Without it the law testbench at ss_cold on CI's 20 samples holds every sample again (span 16.57 to 18.29 dB, law error at most 0.39 dB, `signoff sim signoff/lithe_gain.toml law --corner ss_cold --samples 20`, extracted core). Two of those samples still took one transient operating point each, and their printed AC check at mid control read up to 5.5 dB. At tt, ss_hot, ff_cold and ff_hot, the law and law_low_power testbenches on the same 20 samples meet every law row without the nodeset (worst span 14.87 dB at ss_hot, worst law error 0.77 dB at ff_cold, same command). The mirror source of the power-down testbenches keeps its nodeset, which those testbenches need at ff_cold. The whole CI was not run again after this fix, and the nominal modes testbench at ss_cold still reads a 22 dB step without the nodeset, from two transient operating points. The low-power law testbench at ss_cold on the same samples still misses at sample 16, with a law error of 1.78 dB (mean plus 3 sigma 1.38 dB), so the law rows at ss_cold are not met yet and CI still fails there. The first signed-off channel converged at every one of these points, so the cause lies in this design's changes to vi_ctrl (the EN buffer, the keeper and the cut between the ideal IBIAS source and NBIAS), vi_tail or the core, and was not found.
+Two things went wrong together (`signoff sim` of the law, modes and an operating-point testbench at ss_cold, extracted core, on copies of the testbenches):
 
-Two runs on copies of the cells narrowed it down (nominal modes testbench at ss_cold, `signoff sim` with a configuration that points at the copies, schematic). The step read 0.116 dB, as in the first signed-off channel, both with the cut switch XMCUT replaced by a 1 Ohm resistor and with the EN keeper XMENKEEP and the NBIAS hold XMHOLD left out. With all three in place it read 22 dB. So the operating point is lost through the power-down path of the bias master, most likely a state that Newton reaches during gmin or source stepping, with NBIAS held or cut. Two more runs left out the keeper alone and the hold alone, and each read 0.116 dB again. The keeper and the hold share ENN, so a Newton state with ENN high latches EN low through the keeper and holds NBIAS at VSS, and the channel is dead in it. Taking the keeper off ENN, or the hold off ENN, is the next change to make and verify against off_current, wake_up and the law rows.
+- A sweep point needed more than ngspice's default 50 Newton iterations from its neighbour. ngspice then solves that point from scratch, by gmin and source stepping, and both failed in about one operating point in ten at ss_cold (2 of 21 over supply and control). The first signed-off channel needed fewer iterations, and its law testbench at ss_cold took 56 s, against 244 s here.
+- ngspice's transient operating point runs for 10 us by default. The channel needs about 20 us to start from zero, so the fallback ended before the loops had settled.
+
+Fix: the steady sources set itl2 to 200, and every testbench of the channel runs its transient operating point for 200 us (`optran`). With both, the law testbench at ss_cold takes 97 s and solves every sweep point by continuation, and the low-power law at ss_cold on CI's 20 samples meets every row (law error at most 0.40 dB, span at least 16.44 dB, one sample with one transient operating point). A larger itl1 and a diode clamp on the IBIAS pin did not help.
+
+The operating points from scratch still failed often. The modes testbench at ss_cold, which solves one for each of its ten AC runs, fell back on the transient operating point three times and took 534 s. On copies of the cells, ten such operating points at ss_cold (five control points in both modes) took no fallback either without the EN keeper or without the NBIAS hold XMHOLD, where the design with both fell back on one of the first two. The keeper is the pin's pull-down, so the hold was taken out: with EN low the cut master's diode alone pulls NBIAS down. The modes testbench at ss_cold then took 186 s with no fallback and read 0.116 dB, as the first channel did, and off_current (1.9 nA at ss_cold, 1.7 nA at ff_hot) and wake_up (12.3 us at ss_cold, 15.4 us at ff_cold) are still met (`signoff sim signoff/lithe_gain.toml BENCH --corner CORNER`, extracted core).
 
 ## CI past 30 minutes (open)
 
