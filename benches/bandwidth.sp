@@ -4,7 +4,7 @@ lithe_gain bandwidth: -3 dB at maximum gain into 1 pF, both modes
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 alter vctl dc = 0.5
 
 * WIDE MODE

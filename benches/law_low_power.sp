@@ -4,7 +4,7 @@ lithe_gain law: gain against VCTL, low-power mode
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 alter vspeed dc = 0
 .include $ROOT/benches/law_sweep.inc
 .endc

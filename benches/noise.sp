@@ -4,7 +4,7 @@ lithe_gain noise: input-referred, 1 kHz to 1 MHz, maximum gain, wide mode
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 alter vctl dc = 0.5
 
 * Vinp drives INP and, through Einn, INN in antiphase, so one volt on vinp is two

@@ -4,7 +4,7 @@ lithe_gain offset: input-referred offset at mid gain, wide mode
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * OUTPUT AT ZERO INPUT AND INCREMENTAL GAIN
 * The sweep starts at maximum control and carries its operating point to mid

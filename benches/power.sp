@@ -4,7 +4,7 @@ lithe_gain power: supply power in wide mode at maximum gain
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 alter vctl dc = 0.5
 
 * DC REFERENCE

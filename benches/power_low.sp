@@ -4,7 +4,7 @@ lithe_gain power_low: supply power in low-power mode at maximum and mid gain
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 alter vspeed dc = 0
 
 * DC REFERENCES

@@ -9,7 +9,7 @@ Ren en_source en 1k
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * EN LOW, IBIAS SOURCE ON
 * Idle current from a transient, the pin's current included as if its source hung from VDD.

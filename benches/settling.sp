@@ -4,7 +4,7 @@ lithe_gain settling: gain settling to 0.1 dB after full-range VCTL steps, wide m
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * The gain is read as the differential output over a steady 10 mV differential
 * input, which the pair compresses by about 0.06 dB at every control point, so

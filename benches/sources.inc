@@ -5,9 +5,10 @@ Vdd vdd 0 {vdd}
 
 * CONVERGENCE
 * A sweep point may take more than the default 50 Newton iterations from its
-* neighbour, and ngspice then starts that point from scratch, which fails at
-* ss_cold about one time in ten. An operating point that still fails falls back
-* on a transient from zero, which each deck's optran command runs for 200 us,
+* neighbour, and ngspice then solves that point from scratch, which fails at
+* ss_cold about one time in ten. Every deck's optran command skips the direct
+* Newton iteration from scratch, which failed at every operating point examined,
+* and runs the transient operating point that ngspice falls back on for 200 us,
 * four times the wake-up limit, since the default 10 us ends before the channel
 * has started.
 .option itl2=200

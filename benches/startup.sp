@@ -30,7 +30,7 @@ Rinn mid_source inn 1k
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * DC REFERENCE
 alterparam settled=1
@@ -49,11 +49,13 @@ set dc_vgs_text = "$&dc_vgs"
 set worst_text = "0"
 set settle_text = "0"
 
-* FIVE STARTS
+* FOUR STARTS
 * Each start is judged on the exponential current and the output common mode settling
 * within 1 % of their final values, and on the final IE, NTAIL and output common mode
-* lying within 5 % of the DC reference. A start that misses reads 1e6.
-foreach case 1 2 3 4
+* lying within 5 % of the DC reference. A start that misses reads 1e6, which no other
+* start can exceed, so the remaining starts are skipped. The dead states go first,
+* since they are the starts that a broken start-up path misses.
+foreach case 3 4 1 2
   if $case = 1
     alterparam settled=0
     alterparam ramp=10u
@@ -126,6 +128,9 @@ foreach case 1 2 3 4
   end
   alterparam dead_core=0
   alterparam dead_copy=0
+  if settle_us >= 1e6
+    break
+  end
 end
 
 * DEAD REFERENCE

@@ -4,7 +4,7 @@ lithe_gain swing: largest differential output at 1 % THD, 100 kHz, mid and maxim
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 foreach control 0 0.5
   set name = mid

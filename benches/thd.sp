@@ -4,7 +4,7 @@ lithe_gain thd: 100 kHz at 100 mVpp differential output, mid gain, wide mode
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * INPUT FOR 100 mVpp OUT
 * The input is capped at 200 mVpp, so a corner whose gain is too low prints the

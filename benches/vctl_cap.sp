@@ -4,7 +4,7 @@ lithe_gain vctl_cap: input capacitance of VCTL at mid control
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * PIN ADMITTANCE AT 100 kHz
 * Vctl sits between VMID's source and the 10 kOhm, so its AC volt appears at the

@@ -11,7 +11,7 @@ Ren en_source en 1k
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * DC REFERENCE
 alterparam settled=1

@@ -97,9 +97,9 @@ Case  Failing case                                                  Severity  Fi
 ====  ============================================================  ========  ==============================================================  ==========================================
 D1    The cascode of vi_tail's NTAIL copy was biased by a replica   serious   The replica's sink is mirrored from its own PMOS copy of PSRC,  startup and wake_up, each from the dead
       fed from NTAIL, a loop with a zero-current state. At tt and             which the OTA loop keeps live. The startup testbench compares   core and the dead NTAIL copy as well, and
-      ss_cold the start-up testbench ended with NTAIL at 0.07 to              NTAIL and the output common mode with the DC reference, and     the fault self_biased_cascode
-      0.19 V and printed a passing time, and the extracted vi_tail            starts from both dead states held by switches in the
-      started only through its wiring capacitance.                            testbench.
+      ss_cold the start-up testbench ended with NTAIL at 0.07 to              NTAIL and the output common mode with the DC reference, and     the fault self_biased_cascode, extracted
+      0.19 V and printed a passing time, and the extracted vi_tail            starts from both dead states held by switches in the            in CI and on the schematic by
+      started only through its wiring capacitance.                            testbench.                                                      make startup-schematic
 D2    The triode-runaway rows ran at ff_cold, but ff_hot is nearer  serious   M1 and M2 widened from 1.65 um to 2 um, so VS falls by about    core_vexp_top, core_vexp_monotonic,
       runaway: VEXP 0.772 V at the top with 0.9 uA of IBIAS,                  12 % and VEXP at the top with 0.9 uA of IBIAS is 0.674 V at     core_triode_ratio, all at every corner
       against 0.70 V.                                                         ff_hot. The bottom of the range falls to 33 mV at ss_cold.

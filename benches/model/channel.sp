@@ -4,7 +4,7 @@ model channel run: gain at five control points, wide mode
 
 .control
 set num_threads=1
-optran 1 1 1 100n 200u 0
+optran 0 1 1 100n 200u 0
 
 * GAIN AT FIVE CONTROL POINTS
 * As in the law testbench, the gain is the incremental one between -0.5 mV and

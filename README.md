@@ -89,7 +89,7 @@ An open VCTL gives mid gain. The speed and enable inverters, the leg switches an
 
 ### Power-down
 
-With EN low every current is off. vi_ctrl buffers EN into ENP and ENN, cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy in the channel. The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
+With EN low every current is off. vi_ctrl buffers EN into ENP and ENN and cuts the bias master from IBIAS. The master's diode then pulls NBIAS down until every NBIAS copy in the channel carries only leakage (NBIAS has no hold switch, see doc/failures.md, "Operating points at ss_cold"). The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
 
 With EN high and IBIAS absent the channel still draws current, because the core's converter is self-biased and vi_tail's OTA drives its follower with no bias. The row bias_absent_current stays open in signoff/pending, with its attempts in doc/failures.md.
 
@@ -99,7 +99,7 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 
 | block | file | contents |
 |---|---|---|
-| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, bias sense for ENN, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
+| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut switch, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
 | pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
 | vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
@@ -139,9 +139,10 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
 | `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
+| `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
-The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law testbench measures the gain as the incremental gain of a DC sweep between -0.5 mV and +0.5 mV of differential input, because separate AC operating points took ten times the CPU time; each run prints ac_check_db, the 10 kHz AC gain at mid control less that figure.
+The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure.
 
 ## Sign-off
 
@@ -156,6 +157,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
 | signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
+| signoff/extra/schematic_startup.toml | models | the start-up row and its planted fault on the schematic of every block, run by `make startup-schematic` and not by CI |
 | signoff/extra/characterisation.toml | models | the integrator's figures with mismatch samples or long transients, run by `make characterise` and not by CI |
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
