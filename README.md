@@ -150,8 +150,8 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and five planted faults |
-| signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, and the crossed gate-strap fault |
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and four planted faults |
+| signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, the crossed gate-strap fault and the M4 diode fault |
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability, well_spacing |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
