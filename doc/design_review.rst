@@ -20,9 +20,8 @@ R4    Copy error between tail and PMOS sources missing from the     serious   Ta
       law budget, 4.6 times amplified at ff_hot                               NTAIL copy cascoded in vi_tail                                  law_error
 R5    A speed fault in the gain cell is caught by no row            serious   Fault planted in out_buf, low-power buffer current set so a     bandwidth_wide, with the fault
                                                                               stuck buffer reads below 1.5 MHz                                buffer_legs_from_inverter
-R6    CI time on two cores passed 30 minutes                        serious   M4 fault aimed at function_typical, law from a DC sweep         no row. CI was never run on two cores. The
-                                                                                                                                              project overview estimates about 75 minutes
-                                                                                                                                              there from the CPU time, so this stays open
+R6    CI time on two cores passed 30 minutes                        serious   M4 fault caught by pexp_core's core_span, law from one DC       no row. CI was never run on two cores, so
+                                                                              sweep a run                                                     this stays open
 R7    Unequal drain voltages of M3/M4 and M5/M6                     minor     M3 cascoded by M3C biased from the dummy diode M4C              core_drain_match, law_error
 R8    Core needs more current than budgeted                         minor     Core budget 9.0 uA, total 29 uA                                 power
 R9    OTA input stage leaves saturation at 40 mV                    minor     Folded PMOS input stage with its own bias                       tail_input_margin, ota_stability

@@ -21,12 +21,14 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-20) on the channel with power-down, which ran `signoff run` on signoff/lithe_gain.toml. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. That run failed: at ss_cold, mismatch sample 20, six points of the law sweep found no operating point by Newton iteration and took ngspice's transient operating point, and their gains were wrong, so the law rows failed there. The nominal modes testbench at ss_cold read a 9.7 dB mode step for the same reason. A nodeset in the testbenches' steady sources made it worse and was taken out. The wide-mode law testbench at ss_cold then held all 20 samples, but the low-power one still missed at sample 16 (law error 1.78 dB), so the law rows at ss_cold are still open and CI still fails there (doc/failures.md, "Operating points at ss_cold").
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down, which ran `signoff run` on every configuration in signoff/ and passed in 28 minutes. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
-| gain_span, law.span_db, 20 samples a corner | at least 14 dB | 14.87 dB, ss_hot sample 18 (low-power mode) | no value at ss_cold sample 20 |
-| law_error, law.error_db | at most 1.0 dB | | no value at ss_cold sample 20 |
+| gain_span, 20 samples a corner | at least 14 dB | 15.05 dB wide, 14.85 dB low-power, ss_hot sample 11 | met |
+| gain_span, mean less 3 sigma | at least 14 dB | 14.59 dB wide, 14.49 dB low-power, ss_hot | met |
+| law_error, 20 samples a corner | at most 1.0 dB | 0.71 dB wide, 0.69 dB low-power, ff_cold sample 15 | met |
+| law_error, mean plus 3 sigma | at most 1.0 dB | 0.81 dB wide, 0.77 dB low-power, ff_cold | met |
 | bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
 | bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
 | noise | at most 100 uVrms | 32.8 uVrms, ss_hot | met |
@@ -35,17 +37,28 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | startup, also from the dead core and the dead NTAIL copy | at most 100 us | 27.0 us, ff_hot | met |
 | function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.56 dB at ss_hot | met |
 | model_agreement | at most 0.4 dB | 0.010 dB, ss_cold | met |
-| off_current, EN low | at most 100 nA | 3.5 nA, tt | met |
-| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.6 uA, ff_cold | missed, open in the pending list |
-| wake_up, from power-down and from both dead states | at most 50 us | 15.3 us, ff_cold | met |
-| mode_step (stretch) | at most 0.5 dB | 9.72 dB, ss_cold | missed |
+| off_current, EN low | at most 100 nA | 2.5 nA, tt | met |
+| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.1 uA, ff_cold | missed, open in the pending list |
+| wake_up, from power-down and from both dead states | at most 50 us | 15.5 us, ff_hot | met |
+| mode_step (stretch) | at most 0.5 dB | 0.22 dB, ff_cold | met |
 | thd (stretch) | at most -40 dB | -29.0 dB, ss_cold | missed |
 | supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 44.4 to 110.5 uW over the corners | recorded |
 | supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.2 to 57.1 uW | recorded |
 | VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
 | VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.6 fF | recorded |
 
-The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in a run on the working tree made during the design of power-down, before the last change to vi_ctrl's EN buffer and bias sense; that configuration was not run again on the final design. The mismatch record on the wide draw (`make spread`) was made on the first signed-off channel and was not run again.
+The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+
+The planted faults were all caught in that run, and the start-up fault also on the schematic:
+
+| fault | slip | caught by | figure with the fault |
+|---|---|---|---|
+| buffer_legs_from_inverter | out_buf's leg switches driven from the first speed inverter, so wide mode runs at low-power current | bandwidth_wide | 0.72 to 1.08 MHz |
+| self_biased_cascode | vi_tail's NTAIL copy cascode fed from NTAIL again | startup | no start (1e6) at every corner, extracted in CI and on the schematic (`make startup-schematic`, SIGNOFF PASS) |
+| converter_switch_missing | pexp_core's converter tied to VDD | off_current | 3.3 to 12.6 uA |
+| ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement | 15.7 to 21.2 dB |
+| m4_diode_on_m3 | M4's diode drawn on M3 in pexp_core | core_span of pexp_core alone | -0.41 to 0.07 dB at every corner |
+| gate_straps | crossed gate straps in the M1/M2 array of the pexp_core layout | LVS of pexp_core | mismatch |
 
 ### Crossed corners
 
@@ -162,9 +175,9 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
 
-signoff/pending lists what is open. Its one row is a 'tool:' row: the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (doc/failures.md).
+signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
-The first signed-off channel's `.ci/run` took 21.4 minutes on this machine's 8 cores. The clean-clone run of the channel with power-down took 35.8 minutes for the rows of signoff/lithe_gain.toml alone (2145 s), and was stopped in that configuration's faults after 52 minutes, so CI now runs past its 30-minute aim (doc/failures.md, "CI past 30 minutes"). The law testbenches at the cold corners, the start-up testbench with its four starts, and the start-up fault, which reruns it at every corner, are the largest items. On a 2-core machine CI would take well over an hour; that was not run.
+The clean-clone `.ci/run` above took 28 minutes on this machine's 8 cores (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml, 284 s for its faults, 143 s for the review configuration and under a minute for each drawn block. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # lithe-gain datasheet
 
-lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 92 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only.
+lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 89 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only.
 
 The gain law comes from a MOS pseudo-exponential function generator (W. Liu and S.-I. Liu, "CMOS exponential function generator", Electronics Letters, 2003). A degenerated NMOS pair turns VCTL - VMID into the currents Ib + Iin and Ib - Iin, with x = Iin/Ib. Two triode NMOS devices, with their drain voltages held equal and one gate driven by a PMOS square-law converter, return VEXP = VS·(1 + x)/(1 - x), which stays close to VS·exp(2x) for |x| up to about 0.5. An OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE set the tail of a weak-inversion NMOS pair and the current sources beside its diode loads, so the pair's gain is a ratio of currents, IT/(2·IL), and follows VEXP. Source followers drive the outputs.
 
@@ -68,8 +68,8 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-20, which runs `signoff run` on every configuration in signoff/; the figures are in its build/signoff/NAME/. This run was made on the first signed-off channel, before power-down |
-| CI-EN | `.ci/run` on a clean clone, 2026-12-20, on the channel with power-down. It failed at ss_cold, mismatch sample 20, where the law sweep took transient operating points, and the law rows at ss_cold are still open (design failures, "Operating points at ss_cold"), so its law rows are not given here |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with power-down, which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
@@ -79,51 +79,40 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 
 | parameter | limit | typical | worst | where | source | run |
 |---|---|---|---|---|---|---|
-| gain span over the control range, wide mode | at least 14 dB | 17.82 dB (mean) | 14.69 dB | ss_hot, sample 2 | extracted | CI |
-| gain span, mean less 3 sigma | at least 14 dB | 16.35 dB | 14.42 dB | ss_hot | extracted | CI |
-| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.34 dB (mean) | 0.83 dB | ff_cold, sample 20 | extracted | CI |
-| law error, mean plus 3 sigma | at most 1.0 dB | 0.49 dB | 0.95 dB | ff_cold | extracted | CI |
-| gain span, low-power mode | at least 14 dB | 17.97 dB (mean) | 14.86 dB | ss_hot, sample 2 | extracted | CI |
-| law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.80 dB | ff_cold, sample 20 | extracted | CI |
+| gain span over the control range, wide mode | at least 14 dB | 17.90 dB (mean) | 15.05 dB | ss_hot, sample 11 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | | 14.59 dB | ss_hot | extracted | CI |
+| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.32 dB (mean) | 0.71 dB | ff_cold, sample 15 | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | | 0.81 dB | ff_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 18.00 dB (mean) | 14.85 dB | ss_hot, sample 11 | extracted | CI |
+| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.49 dB | ss_hot | extracted | CI |
+| law error, low-power mode | at most 1.0 dB | 0.31 dB (mean) | 0.69 dB | ff_cold, sample 15 | extracted | CI |
+| law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.77 dB | ff_cold | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
-| -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 701 kHz | 587 kHz | ss_hot | extracted | CI |
-| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 19.8 uVrms | 28.7 uVrms | ss_hot | extracted | CI |
-| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 92.4 uW | typical only | tt | extracted | CI |
-| phase margin of the vi_tail loop | at least 60 deg | 75.6 deg | 67.3 deg | ff_hot | extracted | CI |
-| start-up after a 10 us or 1 ms VDD ramp | at most 100 us | 21.8 us | 25.3 us | ff_hot | extracted | CI |
-| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.82 dB | 15.51 dB | ss_hot | extracted | CI |
-| gain step between the modes (stretch) | at most 0.5 dB | 0.17 dB | 0.27 dB | ff_cold | extracted | CI |
-| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -59.7 dB | -33.4 dB at 93.7 mVpp, missed | ss_cold | extracted | CI |
-| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.012 dB | 0.013 dB | ff_cold | model against extracted | CI |
-| input-referred noise from the blocks' densities | none | 19.8 uVrms | 28.6 uVrms | ss_hot | model | CI |
+| -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 700 kHz | 586 kHz | ss_hot | extracted | CI |
+| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 32.8 uVrms | ss_hot | extracted | CI |
+| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 89.3 uW | typical only | tt | extracted | CI |
+| supply power, low-power mode, maximum gain | none | 67.8 uW | 110.5 uW | ff_cold | extracted | CI |
+| supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | ff_cold | extracted | CI |
+| phase margin of the vi_tail loop | at least 60 deg | 75.0 deg | 66.8 deg | ff_hot | extracted | CI |
+| start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 27.0 us | ff_hot | extracted | CI |
+| start-up, every block from its schematic | at most 100 us | 21.3 us | 25.2 us | ff_hot | schematic | startup-schematic |
+| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.90 dB | 15.56 dB | ss_hot | extracted | CI |
+| supply current with EN low | at most 100 nA | 2.5 nA | 2.5 nA | tt | extracted | CI |
+| supply current with EN high and IBIAS absent | at most 100 nA | 45.1 uA | 60.1 uA, missed | ff_cold | extracted | CI |
+| wake-up from EN rising and from both dead states | at most 50 us | 14.0 us | 15.5 us | ff_hot | extracted | CI |
+| gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.22 dB | ff_cold | extracted | CI |
+| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.8 dB | -29.0 dB, missed | ss_cold | extracted | CI |
+| VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
+| VCTL input capacitance at mid control | none | 152.6 fF | 153.6 fF | over the corners | extracted | CI |
+| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.007 dB | 0.010 dB | ss_cold | model against extracted | CI |
 | law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
 | gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.93 dB | ss_hot | model | model-spread |
 
-The stretch row for THD is missed at ss_cold only. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. Low-power supply power was not simulated.
+The stretch row for THD is missed at ss_cold only. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot; the span is unchanged.
 
-### The channel with power-down
+### Power-down
 
-The table above is the first signed-off channel. The channel with power-down differs in M1 and M2 of the core, vi_tail's cascode bias and clamps, and vi_ctrl's enable buffer. Its figures from the CI-EN run (extracted):
-
-| parameter | limit | typical | worst | where |
-|---|---|---|---|---|
-| -3 dB bandwidth, wide mode | at least 1.5 MHz | | 2.05 MHz | ss_hot |
-| -3 dB bandwidth, low-power mode | at least 300 kHz | | 586 kHz | ss_hot |
-| input-referred noise, 1 kHz to 1 MHz | at most 100 uVrms | | 32.8 uVrms | ss_hot |
-| supply power, wide mode, maximum gain | at most 170 uW | 89.3 uW | typical only | tt |
-| supply power, low-power mode, maximum gain | none | 67.8 uW | 110.5 uW | ff_cold |
-| supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | over the corners |
-| phase margin of the vi_tail loop | at least 60 deg | | 66.8 deg | ff_hot |
-| start-up, ramps and both dead states | at most 100 us | | 27.0 us | ff_hot |
-| channel span in a transient, five control points | at least 14 dB | 17.9 dB | 15.56 dB | ss_hot |
-| model's agreement with the channel | at most 0.4 dB | | 0.010 dB | ss_cold |
-| supply current with EN low | at most 100 nA | | 3.5 nA | tt |
-| supply current with EN high and IBIAS absent | at most 100 nA | | 60.6 uA, missed | ff_cold |
-| wake-up from EN rising and from both dead states | at most 50 us | | 15.3 us | ff_cold |
-| VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners |
-| VCTL input capacitance at mid control | none | 152.6 fF | 153.6 fF | over the corners |
-
-Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS, and the master's diode pulls NBIAS down until every NBIAS copy carries only leakage. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.6 uA over the corners, an open row with its attempts among the design failures.
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS, and the master's diode pulls NBIAS down until every NBIAS copy carries only leakage. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.1 uA over the corners, an open row with its attempts among the design failures.
 
 The input offset and the supply rejection to the differential output on 20 mismatch samples, the gain-step settling and the largest output at 1 % THD are recorded by `make characterise` (the characterisation record). That record was written during the design of power-down, on an earlier state of vi_ctrl and vi_tail, and was not made again on this one.
 
@@ -133,9 +122,9 @@ The model testbench makes one run of each block alone at the corner (vi_ctrl, pe
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| agreement (dB) | 0.012 | 0.011 | 0.008 | 0.013 | 0.010 |
+| agreement (dB) | 0.007 | 0.010 | 0.009 | 0.009 | 0.008 |
 
-A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to the core, leaves every block run as it was but moves the agreement to 15.7 to 21.1 dB over the corners (planted fault, caught in the CI run).
+A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to the core, leaves every block run as it was but moves the agreement to 15.7 to 21.2 dB over the corners (planted fault, caught in the CI run).
 
 ## Gain over corners
 

@@ -201,8 +201,8 @@ Fix: the steady sources set itl2 to 200, and every testbench of the channel runs
 
 The operating points from scratch still failed often. The modes testbench at ss_cold, which solves one for each of its ten AC runs, fell back on the transient operating point three times and took 534 s. On copies of the cells, ten such operating points at ss_cold (five control points in both modes) took no fallback either without the EN keeper or without the NBIAS hold XMHOLD, where the design with both fell back on one of the first two. The keeper is the pin's pull-down, so the hold was taken out: with EN low the cut master's diode alone pulls NBIAS down. The modes testbench at ss_cold then took 186 s with no fallback and read 0.116 dB, as the first channel did, and off_current (1.9 nA at ss_cold, 1.7 nA at ff_hot) and wake_up (12.3 us at ss_cold, 15.4 us at ff_cold) are still met (`signoff sim signoff/lithe_gain.toml BENCH --corner CORNER`, extracted core).
 
-## CI past 30 minutes (open)
+## CI past 30 minutes
 
-Cause: the clean-clone CI run of the channel with power-down spent 2145 s on the rows of signoff/lithe_gain.toml alone and was stopped in its faults after 52 minutes, against 21.4 minutes for the whole of the first signed-off channel's CI. The law testbenches at the cold corners took longer a run than before, the start-up testbench runs four starts at every corner, and the planted self-biased cascode reruns it at every corner. In that run the fault read no start (1e6) at tt, ss_cold and ss_hot before the run was stopped, and the planted missing converter switch read 3.3 to 12.1 uA with EN low at the five corners.
+Cause: the clean-clone CI run of the channel with power-down spent 2145 s on the rows of signoff/lithe_gain.toml alone and was stopped in its faults after 52 minutes, against 21.4 minutes for the whole of the first signed-off channel's CI. A later clean-clone run, with the convergence fix above, spent 2283 s on those rows and 16,500 CPU-seconds in their testbenches. An operating point of the whole channel solved from scratch took about 2,450 Newton iterations at ss_cold (1,500 in the first channel), as many as some two hundred DC sweep points. The law testbench solved three of them a run (two sweeps and an AC check), the modes testbench ten, one for each AC run. In the faults, signoff ran each fault's corners two at a time, so the start-up fault ran its four starts at every corner one pair after another, and the M4 fault's chain took 2.3 minutes at tt.
 
-Fix: none yet. Moving the start-up fault to the nominal corners or shortening the law testbench's sweeps would each change what a row holds, and was not done.
+Fix: the law testbenches make one DC sweep from one step below the range, and the modes testbench one sweep in each mode and a single AC check, which moved there from the law runs. The chain's transient keeps 100 points a period (the span moved by 0.0006 dB at tt), the start-up testbench runs the dead states first and stops at the first start that misses, which cannot be exceeded, and every deck skips the direct Newton iteration from scratch. The M4 fault is caught by pexp_core's own span row, which reads -0.41 to 0.07 dB with the fault at every corner in seconds. The law figures did not move (span 17.403 dB and law error 0.3074 dB at ss_cold before and after, extracted core) and the mode step moved by under 0.001 dB against the AC runs. The next clean-clone run took 28 minutes (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml (7,850 CPU-seconds), 284 s for its faults and 143 s for the review configuration.
