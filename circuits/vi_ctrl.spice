@@ -12,13 +12,14 @@ XMENPP ENP ENN VDD VDD sg13_hv_pmos w=1u l=0.4u
 XMENPN ENP ENN VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * BIAS MASTER
-* In power-down the master is cut from IBIAS, and its diode pulls NBIAS down to where the
-* copies carry only leakage.
-* NBIAS has no hold switch on ENN. With one beside the keeper, gmin and source stepping at
-* ss_cold failed in about a third of the operating points.
+* In power-down the master is cut from IBIAS and NBIAS is held at VSS, which turns off every
+* NBIAS copy in the channel.
+* The hold is a long, weak device. A 1u/0.45u hold beside the EN keeper made gmin and source
+* stepping at ss_cold fail in about a third of the operating points.
 * The cut also keeps IBIAS and NBIAS separate nets, where a 1 kOhm rppd stood before. That
 * rppd stopped transients with a timestep too small at the pin whenever the cut closed.
 XMCUT IBIAS ENP NBIAS VSS sg13_hv_nmos w=2u l=0.45u ; master cut from IBIAS
+XMHOLD NBIAS ENN VSS VSS sg13_hv_nmos w=0.4u l=10u ; NBIAS at VSS in power-down
 * The span scales with Ib, so the master and the tail sinks are the same 128 um2 stack,
 * two 4u x 8u pairs in series, W/L of 0.5 as the first cut's single master.
 XMBIASA NBIAS NBIAS mbias VSS sg13_hv_nmos w=4u l=8u m=2 ; master diode, 1 uA, drain half

@@ -102,7 +102,7 @@ An open VCTL gives mid gain. The speed and enable inverters, the leg switches an
 
 ### Power-down
 
-With EN low every current is off. vi_ctrl buffers EN into ENP and ENN and cuts the bias master from IBIAS. The master's diode then pulls NBIAS down until every NBIAS copy in the channel carries only leakage (NBIAS has no hold switch, see doc/failures.md, "Operating points at ss_cold"). The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
+With EN low every current is off. vi_ctrl buffers EN into ENP and ENN, cuts the bias master from IBIAS and holds NBIAS at VSS through a long, weak switch, which turns off every NBIAS copy in the channel (a short hold stopped operating points at ss_cold, doc/failures.md, "Operating points at ss_cold"). The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
 
 With EN high and IBIAS absent the channel still draws current, because the core's converter is self-biased and vi_tail's OTA drives its follower with no bias. The row bias_absent_current stays open in signoff/pending, with its attempts in doc/failures.md.
 
@@ -112,7 +112,7 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 
 | block | file | contents |
 |---|---|---|
-| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut switch, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
+| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
 | pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
 | vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |

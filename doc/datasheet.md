@@ -112,7 +112,7 @@ The stretch row for THD is missed at ss_cold only. There the gain at mid control
 
 ### Power-down
 
-Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS, and the master's diode pulls NBIAS down until every NBIAS copy carries only leakage. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.1 uA over the corners, an open row with its attempts among the design failures.
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.1 uA over the corners, an open row with its attempts among the design failures.
 
 The input offset and the supply rejection to the differential output on 20 mismatch samples, the gain-step settling and the largest output at 1 % THD are recorded by `make characterise` (the characterisation record). That record was written during the design of power-down, on an earlier state of vi_ctrl and vi_tail, and was not made again on this one.
 
