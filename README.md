@@ -21,14 +21,14 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down, which ran `signoff run` on every configuration in signoff/ and passed in 28 minutes. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down as it stands, which ran `signoff run` on every configuration in signoff/ and passed (`make test` 1800 s, with `make model-spread`, `make drift` and `make plots` running beside it for part of the time). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
-| gain_span, 20 samples a corner | at least 14 dB | 15.05 dB wide, 14.85 dB low-power, ss_hot sample 11 | met |
-| gain_span, mean less 3 sigma | at least 14 dB | 14.59 dB wide, 14.49 dB low-power, ss_hot | met |
-| law_error, 20 samples a corner | at most 1.0 dB | 0.71 dB wide, 0.69 dB low-power, ff_cold sample 15 | met |
-| law_error, mean plus 3 sigma | at most 1.0 dB | 0.81 dB wide, 0.77 dB low-power, ff_cold | met |
+| gain_span, 20 samples a corner | at least 14 dB | 14.98 dB wide, 14.87 dB low-power, ss_hot sample 18 | met |
+| gain_span, mean less 3 sigma | at least 14 dB | 14.45 dB wide, 14.39 dB low-power, ss_hot | met |
+| law_error, 20 samples a corner | at most 1.0 dB | 0.77 dB wide, 0.74 dB low-power, ff_cold sample 2 | met |
+| law_error, mean plus 3 sigma | at most 1.0 dB | 0.88 dB wide, 0.82 dB low-power, ff_cold | met |
 | bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
 | bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
 | noise | at most 100 uVrms | 32.8 uVrms, ss_hot | met |
@@ -37,7 +37,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | startup, also from the dead core and the dead NTAIL copy | at most 100 us | 27.0 us, ff_hot | met |
 | function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.56 dB at ss_hot | met |
 | model_agreement | at most 0.4 dB | 0.010 dB, ss_cold | met |
-| off_current, EN low | at most 100 nA | 2.5 nA, tt | met |
+| off_current, EN low | at most 100 nA | 5.0 nA, tt | met |
 | bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.1 uA, ff_cold | missed, open in the pending list |
 | wake_up, from power-down and from both dead states | at most 50 us | 15.5 us, ff_hot | met |
 | mode_step (stretch) | at most 0.5 dB | 0.22 dB, ff_cold | met |
@@ -81,7 +81,7 @@ model/gainlaw.py builds the channel's gain from the five blocks' own runs. x com
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). With independent blocks the drawn spread is wider than the channel's own, which the mismatch record gives for the first signed-off channel: the law error's sigma is 0.023 dB against 0.016 dB at ss_hot, and 0.101 dB against 0.079 dB at ff_cold, where the means agree (0.546 dB against 0.553 dB). Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB.
+`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). The mismatch record (`make spread`, 100 samples of seed 7, extracted core) was written again on the channel with power-down, before the NBIAS hold came back as a weak switch, which carries no current with EN high. Against it, the model's drawn law-error sigma is 0.023 dB against the channel's 0.019 dB at ss_hot, and 0.101 dB against 0.105 dB at ff_cold, where the means are 0.546 dB and 0.561 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB. On the channel's own 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.877 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.73 dB).
 
 ## Ports
 
@@ -146,7 +146,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
 | `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make review` | `signoff run` on the design review's block rows alone |
-| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, recorded in doc/mismatch.md (about 15 minutes) |
+| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, recorded in doc/mismatch.md (about 25 minutes beside make characterise) |
 | `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
@@ -177,7 +177,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
-The clean-clone `.ci/run` above took 28 minutes on this machine's 8 cores (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml, 284 s for its faults, 143 s for the review configuration and under a minute for each drawn block. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+The clean-clone `.ci/run` of the commit before the last change to vi_ctrl (the weak NBIAS hold), with nothing else running, took 28 minutes on this machine's 8 cores (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml, 284 s for its faults, 143 s for the review configuration and under a minute for each drawn block. The run of the final commit above took 1800 s for `make test` beside other work. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 
@@ -186,5 +186,5 @@ The clean-clone `.ci/run` above took 28 minutes on this machine's 8 cores (`make
 - doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
-- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on an earlier state of the power-down design (vi_ctrl and vi_tail have changed since), and not written again.
+- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on the channel with power-down, before the NBIAS hold came back as a weak switch.
 - doc/failures.md: each design failure met, with its cause and fix.

@@ -79,14 +79,14 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 
 | parameter | limit | typical | worst | where | source | run |
 |---|---|---|---|---|---|---|
-| gain span over the control range, wide mode | at least 14 dB | 17.90 dB (mean) | 15.05 dB | ss_hot, sample 11 | extracted | CI |
-| gain span, mean less 3 sigma | at least 14 dB | | 14.59 dB | ss_hot | extracted | CI |
-| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.32 dB (mean) | 0.71 dB | ff_cold, sample 15 | extracted | CI |
-| law error, mean plus 3 sigma | at most 1.0 dB | | 0.81 dB | ff_cold | extracted | CI |
-| gain span, low-power mode | at least 14 dB | 18.00 dB (mean) | 14.85 dB | ss_hot, sample 11 | extracted | CI |
-| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.49 dB | ss_hot | extracted | CI |
-| law error, low-power mode | at most 1.0 dB | 0.31 dB (mean) | 0.69 dB | ff_cold, sample 15 | extracted | CI |
-| law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.77 dB | ff_cold | extracted | CI |
+| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.98 dB | ss_hot, sample 18 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | | 14.45 dB | ss_hot | extracted | CI |
+| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.33 dB (mean) | 0.77 dB | ff_cold, sample 2 | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | | 0.88 dB | ff_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 18.08 dB (mean) | 14.87 dB | ss_hot, sample 18 | extracted | CI |
+| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.39 dB | ss_hot | extracted | CI |
+| law error, low-power mode | at most 1.0 dB | 0.32 dB (mean) | 0.74 dB | ff_cold, sample 2 | extracted | CI |
+| law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.82 dB | ff_cold | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 700 kHz | 586 kHz | ss_hot | extracted | CI |
 | input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 32.8 uVrms | ss_hot | extracted | CI |
@@ -97,9 +97,9 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 27.0 us | ff_hot | extracted | CI |
 | start-up, every block from its schematic | at most 100 us | 21.3 us | 25.2 us | ff_hot | schematic | startup-schematic |
 | channel span in a 100 kHz transient, five control points | at least 14 dB | 17.90 dB | 15.56 dB | ss_hot | extracted | CI |
-| supply current with EN low | at most 100 nA | 2.5 nA | 2.5 nA | tt | extracted | CI |
+| supply current with EN low | at most 100 nA | 5.0 nA | 5.0 nA | tt | extracted | CI |
 | supply current with EN high and IBIAS absent | at most 100 nA | 45.1 uA | 60.1 uA, missed | ff_cold | extracted | CI |
-| wake-up from EN rising and from both dead states | at most 50 us | 14.0 us | 15.5 us | ff_hot | extracted | CI |
+| wake-up from EN rising and from both dead states | at most 50 us | 13.9 us | 15.5 us | ff_hot | extracted | CI |
 | gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.22 dB | ff_cold | extracted | CI |
 | THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.8 dB | -29.0 dB, missed | ss_cold | extracted | CI |
 | VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
@@ -114,7 +114,17 @@ The stretch row for THD is missed at ss_cold only. There the gain at mid control
 
 Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.1 uA over the corners, an open row with its attempts among the design failures.
 
-The input offset and the supply rejection to the differential output on 20 mismatch samples, the gain-step settling and the largest output at 1 % THD are recorded by `make characterise` (the characterisation record). That record was written during the design of power-down, on an earlier state of vi_ctrl and vi_tail, and was not made again on this one.
+The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked). The run was made on the channel with power-down before the NBIAS hold was added back as a weak switch, which carries no current with EN high.
+
+| parameter | typical (tt) | range over the corners |
+|---|---|---|
+| input-referred offset at mid gain, wide mode, mean of 20 samples | 0.04 mV | 0.03 to 0.05 mV |
+| sigma of the input-referred offset, 20 samples | 1.35 mV | 0.97 to 2.10 mV |
+| VDD to differential output at 10 kHz, maximum gain, worst sample | -53.9 dB (sample 1) | -80.6 to -52.6 dB |
+| settling of the gain to 0.1 dB after a full-range VCTL step up | 13.9 us | 11.7 to 15.9 us |
+| settling of the gain to 0.1 dB after a full-range VCTL step down | 27.1 us | 22.6 to 34.5 us |
+| differential output at 1 % THD, 100 kHz, mid gain | 148 mVpp | 50 to 211 mVpp |
+| differential output at 1 % THD, 100 kHz, maximum gain | 135 mVpp | 113 to 165 mVpp |
 
 ### The model against the transistors
 
@@ -132,13 +142,13 @@ The gain law is straight at every corner, but its absolute level is not trimmed.
 
 | corner | VCTL = VMID - 0.5 V | VCTL = VMID | VCTL = VMID + 0.5 V | span |
 |---|---|---|---|---|
-| tt | -0.88 dB | 8.09 dB | 16.93 dB | 17.8 dB |
-| ss_cold | -4.52 dB | 4.09 dB | 12.93 dB | 17.5 dB |
-| ss_hot | -1.34 dB | 6.39 dB | 14.16 dB | 15.5 dB |
-| ff_cold | -1.53 dB | 9.10 dB | 19.37 dB | 20.9 dB |
-| ff_hot | 1.68 dB | 11.29 dB | 20.16 dB | 18.5 dB |
+| tt | -2.63 dB | 6.39 dB | 15.27 dB | 17.9 dB |
+| ss_cold | -6.30 dB | 2.32 dB | 11.10 dB | 17.4 dB |
+| ss_hot | -3.09 dB | 4.68 dB | 12.47 dB | 15.6 dB |
+| ff_cold | -3.28 dB | 7.41 dB | 17.73 dB | 21.0 dB |
+| ff_hot | -0.04 dB | 9.65 dB | 18.81 dB | 18.9 dB |
 
-The gain at mid control moves by 7.2 dB over the corners, from 4.09 dB at ss_cold to 11.29 dB at ff_hot. The exponential current at mid control moves further, from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|), 110 mV at ss_cold and 240 mV at ff_hot, and RT is 16 % lower at ff_hot. The gain cell's loads take back about 1.2 dB (model testbench, CI run). A gain-trim DAC and an AGC detector around the channel are planned to take up this spread. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.1 dB at the bottom of the control range and 1.1 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.012 dB at each temperature).
+The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. A gain-trim DAC and an AGC detector around the channel are planned to take up this spread. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.009 dB at each temperature).
 
 ## Curves
 
@@ -162,8 +172,8 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 
 | block | area | wiring capacitance (Magic, C only) |
 |---|---|---|
-| pexp_core | 17,285 um2 | 705 fF |
-| vi_tail | 15,882 um2 | 556 fF |
+| pexp_core | 19,523 um2 | 742 fF |
+| vi_tail | 17,385 um2 | 661 fF |
 
 ![pexp_core](pexp_core_layout.png) ![vi_tail](vi_tail_layout.png)
 
@@ -172,4 +182,4 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
 - The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
 - The absolute gain is not trimmed. M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
-- The mismatch record (spread run) and the crossed-corner run were made on the first signed-off channel and were not run again on this one.
+- The crossed-corner run was made on the first signed-off channel and was not run again on this one. The mismatch record (spread run) was made again on the channel with power-down.

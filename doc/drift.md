@@ -1,32 +1,32 @@
 # Gain drift over temperature
 
-This record is written by `make drift` (model/drift.py), which runs `signoff run signoff/extra/drift.toml`. At each temperature the model testbench makes its block runs, builds the model and simulates the channel at five control points. The process is typical and the supply 3.3 V. pexp_core and vi_tail are simulated from their extracted layouts (capacitance only), the other blocks from their schematics.
+This record is written by `make drift` (model/drift.py), which runs `signoff run signoff/extra/drift.toml --out build/signoff/lithe_gain_drift`. At each temperature the model testbench makes its block runs, builds the model and simulates the channel at five control points. The process is typical and the supply 3.3 V. pexp_core and vi_tail are simulated from their extracted layouts (capacitance only), the other blocks from their schematics, in the block runs and the channel alike.
 
 ## Gain from the model, dB
 
 | VCTL - VMID (V) | -40 C | -15 C | 10 C | 27 C | 55 C | 85 C | change over the range | mean slope (dB/K) |
 |---|---|---|---|---|---|---|---|---|
-| -0.50 | -2.64 | -1.97 | -1.32 | -0.90 | -0.21 | 0.48 | 3.12 | +0.0249 |
-| -0.25 | 2.45 | 3.01 | 3.55 | 3.91 | 4.47 | 5.05 | 2.60 | +0.0208 |
-| +0.00 | 6.84 | 7.32 | 7.78 | 8.09 | 8.57 | 9.05 | 2.21 | +0.0177 |
-| +0.25 | 11.23 | 11.61 | 11.98 | 12.23 | 12.62 | 13.01 | 1.79 | +0.0143 |
-| +0.50 | 16.33 | 16.55 | 16.78 | 16.93 | 17.17 | 17.40 | 1.07 | +0.0086 |
+| -0.50 | -4.40 | -3.73 | -3.07 | -2.64 | -1.95 | -1.24 | 3.16 | +0.0253 |
+| -0.25 | 0.69 | 1.26 | 1.82 | 2.18 | 2.76 | 3.34 | 2.65 | +0.0212 |
+| +0.00 | 5.10 | 5.60 | 6.07 | 6.39 | 6.88 | 7.38 | 2.27 | +0.0182 |
+| +0.25 | 9.50 | 9.90 | 10.30 | 10.56 | 10.97 | 11.37 | 1.87 | +0.0150 |
+| +0.50 | 14.58 | 14.84 | 15.10 | 15.27 | 15.54 | 15.81 | 1.23 | +0.0099 |
 
-## The model against the transistors
+## The model against the channel
 
 | temperature (C) | model agreement (dB) | model span (dB) | model law error (dB) |
 |---|---|---|---|
-| -40 | 0.007 | 18.97 | 0.34 |
-| -15 | 0.007 | 18.52 | 0.32 |
-| 10 | 0.010 | 18.10 | 0.32 |
-| 27 | 0.012 | 17.83 | 0.32 |
-| 55 | 0.009 | 17.38 | 0.31 |
-| 85 | 0.010 | 16.92 | 0.30 |
+| -40 | 0.009 | 18.98 | 0.33 |
+| -15 | 0.008 | 18.56 | 0.32 |
+| 10 | 0.007 | 18.17 | 0.32 |
+| 27 | 0.007 | 17.91 | 0.31 |
+| 55 | 0.006 | 17.49 | 0.30 |
+| 85 | 0.006 | 17.06 | 0.29 |
 
 The agreement is the largest difference between the model and the channel's own gain at the five control points. The specification sets no limit on drift. The configuration holds the agreement to 0.4 dB and the model's law to the specification's span and error limits at each temperature, and signoff's verdict was PASS:
 
-- model_agreement, pass: 0.0124 dB (at most 0.4) at tt temp=27; 6 values from 0.0068 to 0.0124
-- model_span_drift, pass: 16.9213 dB (at least 14) at tt temp=85; 6 values from 16.921 to 18.966
-- model_error_drift, pass: 0.3426 dB (at most 1) at tt temp=-40; 6 values from 0.3027 to 0.3426
+- model_agreement, pass: 0.0095 dB (at most 0.4) at tt temp=-40; 6 values from 0.006 to 0.0095
+- model_span_drift, pass: 17.0591 dB (at least 14) at tt temp=85; 6 values from 17.059 to 18.984
+- model_error_drift, pass: 0.3303 dB (at most 1) at tt temp=-40; 6 values from 0.2905 to 0.3303
 
 ![gain drift](drift.png)

@@ -11,16 +11,16 @@ signoff's verdict on the configuration's own rows: PASS.
 |---|---|---|---|---|---|---|---|---|
 | gain span | ss_hot | model, drawn | 10000 | 15.539 | 0.229 | mean - 3 sigma = 14.852 | 14.754 | 0 |
 | gain span | ss_hot | model, block samples | 40 | 15.493 | 0.244 | mean - 3 sigma = 14.763 | 14.976 | 0 |
-| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.544 | 0.240 | mean - 3 sigma = 14.824 | 15.016 | see the mismatch record |
+| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.573 | 0.281 | mean - 3 sigma = 14.730 | 14.891 | see the mismatch record |
 | law error | ss_hot | model, drawn | 10000 | 0.214 | 0.023 | mean + 3 sigma = 0.282 | 0.356 | 0 |
 | law error | ss_hot | model, block samples | 40 | 0.207 | 0.015 | mean + 3 sigma = 0.252 | 0.234 | 0 |
-| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.213 | 0.016 | mean + 3 sigma = 0.261 | 0.254 | see the mismatch record |
+| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.209 | 0.019 | mean + 3 sigma = 0.266 | 0.277 | see the mismatch record |
 | gain span | ff_cold | model, drawn | 10000 | 20.969 | 0.572 | mean - 3 sigma = 19.254 | 18.856 | 0 |
 | gain span | ff_cold | model, block samples | 40 | 20.888 | 0.609 | mean - 3 sigma = 19.061 | 19.611 | 0 |
-| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 20.981 | 0.512 | mean - 3 sigma = 19.445 | 19.677 | see the mismatch record |
+| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 21.032 | 0.581 | mean - 3 sigma = 19.289 | 19.673 | see the mismatch record |
 | law error | ff_cold | model, drawn | 10000 | 0.546 | 0.101 | mean + 3 sigma = 0.850 | 1.010 | 2 |
 | law error | ff_cold | model, block samples | 40 | 0.527 | 0.100 | mean + 3 sigma = 0.828 | 0.812 | 0 |
-| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.553 | 0.079 | mean + 3 sigma = 0.790 | 0.761 | see the mismatch record |
+| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.561 | 0.105 | mean + 3 sigma = 0.876 | 0.849 | see the mismatch record |
 
 A miss is a draw or sample beyond the specification's limit (span at least 14 dB, law error at most 1.0 dB).
 
@@ -40,7 +40,7 @@ Sample mean and sigma of each block's refitted parameters.
 | ss_hot | tail | offset | -0.00015434 | 0.00128 |
 | ss_hot | tail | copy_scale | 1.0021 | 0.00853 |
 | ss_hot | cell | load_current | 1.0095e-07 | 4.17e-10 |
-| ss_hot | cell | copy_slope | 571.41 | 3.74e+03 |
+| ss_hot | cell | copy_slope | 571.4 | 3.74e+03 |
 | ss_hot | buffer | scale | 1 | 5.69e-05 |
 | ff_cold | control | n_rd_ib | 0.81124 | 0.00647 |
 | ff_cold | control | two_n_ut | 0.051515 | 0.00214 |
