@@ -29,7 +29,7 @@ Rinn inn_source inn 1k
 .control
 set num_threads=1
 optran 0 1 1 100n 200u 0
-* 100 points a period of the input, which reads the span within 0.001 dB of 200 points
+* 100 points a period of the input, which read the span within 0.001 dB of 200 points at tt
 tran 20n 700u 0 100n
 let out = v(outp) - v(outn)
 linearize out

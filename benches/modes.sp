@@ -7,29 +7,19 @@ set num_threads=1
 optran 0 1 1 100n 200u 0
 
 * GAIN IN EACH MODE
-* Incremental gain between -0.5 mV and +0.5 mV of differential input, from one
-* DC sweep a mode, since each AC run would solve its operating point from
-* scratch. Each sweep drops its first step, as the law testbench does. The
-* steady sources start in wide mode.
-dc vinp -0.25m 0.25m 0.5m vctl -0.55 0.5 0.05
-let out = v(outp) - v(outn)
-let wide = vector(5)
-let index = 0
-while index < 5
-  let wide[index] = db(abs(out[10*index + 3] - out[10*index + 2])/1m)
-  let index = index + 1
-end
-
+* The law testbenches' sweep in each mode, since each AC run would solve its
+* operating point from scratch. The steady sources start in wide mode.
+.include $ROOT/benches/law_sweep.inc
 alter vspeed dc = 0
-dc vinp -0.25m 0.25m 0.5m vctl -0.55 0.5 0.05
-let out = v(outp) - v(outn)
+.include $ROOT/benches/law_sweep.inc
+let wide = vector(5)
 let low = vector(5)
 let index = 0
 while index < 5
-  let low[index] = db(abs(out[10*index + 3] - out[10*index + 2])/1m)
+  let wide[index] = dc1.gain[5*index]
+  let low[index] = dc2.gain[5*index]
   let index = index + 1
 end
-let wide = dc1.wide
 let control = -0.5 + 0.25*vector(5)
 setscale control
 print control wide low

@@ -54,7 +54,7 @@ set settle_text = "0"
 * within 1 % of their final values, and on the final IE, NTAIL and output common mode
 * lying within 5 % of the DC reference. A start that misses reads 1e6, which no other
 * start can exceed, so the remaining starts are skipped. The dead states go first,
-* since they are the starts that a broken start-up path misses.
+* since they are the shortest starts.
 foreach case 3 4 1 2
   if $case = 1
     alterparam settled=0

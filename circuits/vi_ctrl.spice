@@ -15,7 +15,7 @@ XMENPN ENP ENN VSS VSS sg13_hv_nmos w=1u l=0.45u
 * In power-down the master is cut from IBIAS and NBIAS is held at VSS, which turns off every
 * NBIAS copy in the channel.
 * The hold is a long, weak device. A 1u/0.45u hold beside the EN keeper made gmin and source
-* stepping at ss_cold fail in about a third of the operating points.
+* stepping fail at three of the eleven operating points of the modes testbench at ss_cold.
 * The cut also keeps IBIAS and NBIAS separate nets, where a 1 kOhm rppd stood before. That
 * rppd stopped transients with a timestep too small at the pin whenever the cut closed.
 XMCUT IBIAS ENP NBIAS VSS sg13_hv_nmos w=2u l=0.45u ; master cut from IBIAS

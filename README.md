@@ -155,7 +155,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
-The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure.
+The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
 
 ## Sign-off
 
