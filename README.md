@@ -81,7 +81,7 @@ model/gainlaw.py builds the channel's gain from the five blocks' own runs. x com
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). The mismatch record (`make spread`, 100 samples of seed 7, extracted core) was written again on the channel with power-down, before the NBIAS hold came back as a weak switch, which carries no current with EN high. Against it, the model's drawn law-error sigma is 0.023 dB against the channel's 0.019 dB at ss_hot, and 0.101 dB against 0.105 dB at ff_cold, where the means are 0.546 dB and 0.561 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB. On the channel's own 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.877 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.73 dB).
+`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). The mismatch record (`make spread`, 100 samples of seed 7, extracted core) was written again on the final design. Against it, the model's drawn law-error sigma is 0.023 dB against the channel's 0.020 dB at ss_hot, and 0.101 dB against 0.112 dB at ff_cold, where the means are 0.546 dB and 0.562 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB. On the channel's own 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.898 dB) and the low-power span at ss_hot (mean less 3 sigma 14.69 dB).
 
 ## Ports
 

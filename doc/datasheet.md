@@ -95,7 +95,7 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | ff_cold | extracted | CI |
 | phase margin of the vi_tail loop | at least 60 deg | 75.0 deg | 66.8 deg | ff_hot | extracted | CI |
 | start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 27.0 us | ff_hot | extracted | CI |
-| start-up, every block from its schematic | at most 100 us | 21.3 us | 25.2 us | ff_hot | schematic | startup-schematic |
+| start-up, every block from its schematic | at most 100 us | 21.3 us | 25.1 us | ff_hot | schematic | startup-schematic |
 | channel span in a 100 kHz transient, five control points | at least 14 dB | 17.90 dB | 15.56 dB | ss_hot | extracted | CI |
 | supply current with EN low | at most 100 nA | 5.0 nA | 5.0 nA | tt | extracted | CI |
 | supply current with EN high and IBIAS absent | at most 100 nA | 45.1 uA | 60.1 uA, missed | ff_cold | extracted | CI |

@@ -199,7 +199,7 @@ Two things went wrong together (`signoff sim` of the law, modes and an operating
 
 Fix: the steady sources set itl2 to 200, and every testbench of the channel runs its transient operating point for 200 us (`optran`). With both, the law testbench at ss_cold takes 97 s and solves every sweep point by continuation, and the low-power law at ss_cold on CI's 20 samples meets every row (law error at most 0.40 dB, span at least 16.44 dB, one sample with one transient operating point). A larger itl1 and a diode clamp on the IBIAS pin did not help.
 
-The operating points from scratch still failed often. The modes testbench at ss_cold, which solves one for each of its ten AC runs, fell back on the transient operating point three times and took 534 s. On copies of the cells, ten such operating points at ss_cold (five control points in both modes) took no fallback either without the EN keeper or without the NBIAS hold XMHOLD, where the design with both fell back on one of the first two. The keeper is the pin's pull-down, so the hold was taken out first: with EN low the cut master's diode alone pulled NBIAS down. The modes testbench at ss_cold then took 186 s with no fallback and read 0.116 dB, as the first channel did, and off_current (1.9 nA at ss_cold, 1.7 nA at ff_hot) and wake_up (12.3 us at ss_cold, 15.4 us at ff_cold) were still met (`signoff sim signoff/lithe_gain.toml BENCH --corner CORNER`, extracted core). Without a hold, though, NBIAS falls only as fast as the master's diode discharges it once EN falls, so the hold came back as a long, weak device (0.4u/10u in place of 1u/0.45u). Ten operating points from scratch at ss_cold (five control points in both modes, extracted core) then took no fallback and as many Newton iterations as without a hold (16,144 against 16,869 in all).
+The operating points from scratch still failed often. The modes testbench at ss_cold, which then solved eleven (a first one and one for each of its ten AC runs), fell back on the transient operating point at three of them and took 534 s. On copies of the cells, ten such operating points at ss_cold (five control points in both modes) took no fallback either without the EN keeper or without the NBIAS hold XMHOLD, where the design with both fell back on one of the first two. The keeper is the pin's pull-down, so the hold was taken out first: with EN low the cut master's diode alone pulled NBIAS down. The modes testbench at ss_cold then took 186 s with no fallback and read 0.116 dB, as the first channel did, and off_current (1.9 nA at ss_cold, 1.7 nA at ff_hot) and wake_up (12.3 us at ss_cold, 15.4 us at ff_cold) were still met (`signoff sim signoff/lithe_gain.toml BENCH --corner CORNER`, extracted core). Without a hold, though, NBIAS falls only as fast as the master's diode discharges it once EN falls, so the hold came back as a long, weak device (0.4u/10u in place of 1u/0.45u). Ten operating points from scratch at ss_cold (five control points in both modes, extracted core) then took no fallback and as many Newton iterations as without a hold (16,144 against 16,869 in all).
 
 ## CI past 30 minutes
 

@@ -11,16 +11,16 @@ signoff's verdict on the configuration's own rows: PASS.
 |---|---|---|---|---|---|---|---|---|
 | gain span | ss_hot | model, drawn | 10000 | 15.539 | 0.229 | mean - 3 sigma = 14.852 | 14.754 | 0 |
 | gain span | ss_hot | model, block samples | 40 | 15.493 | 0.244 | mean - 3 sigma = 14.763 | 14.976 | 0 |
-| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.573 | 0.281 | mean - 3 sigma = 14.730 | 14.891 | see the mismatch record |
+| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.516 | 0.251 | mean - 3 sigma = 14.763 | 14.901 | see the mismatch record |
 | law error | ss_hot | model, drawn | 10000 | 0.214 | 0.023 | mean + 3 sigma = 0.282 | 0.356 | 0 |
 | law error | ss_hot | model, block samples | 40 | 0.207 | 0.015 | mean + 3 sigma = 0.252 | 0.234 | 0 |
-| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.209 | 0.019 | mean + 3 sigma = 0.266 | 0.277 | see the mismatch record |
+| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.208 | 0.020 | mean + 3 sigma = 0.268 | 0.279 | see the mismatch record |
 | gain span | ff_cold | model, drawn | 10000 | 20.969 | 0.572 | mean - 3 sigma = 19.254 | 18.856 | 0 |
 | gain span | ff_cold | model, block samples | 40 | 20.888 | 0.609 | mean - 3 sigma = 19.061 | 19.611 | 0 |
-| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 21.032 | 0.581 | mean - 3 sigma = 19.289 | 19.673 | see the mismatch record |
+| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 20.958 | 0.563 | mean - 3 sigma = 19.269 | 19.475 | see the mismatch record |
 | law error | ff_cold | model, drawn | 10000 | 0.546 | 0.101 | mean + 3 sigma = 0.850 | 1.010 | 2 |
 | law error | ff_cold | model, block samples | 40 | 0.527 | 0.100 | mean + 3 sigma = 0.828 | 0.812 | 0 |
-| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.561 | 0.105 | mean + 3 sigma = 0.876 | 0.849 | see the mismatch record |
+| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.562 | 0.112 | mean + 3 sigma = 0.898 | 0.890 | see the mismatch record |
 
 A miss is a draw or sample beyond the specification's limit (span at least 14 dB, law error at most 1.0 dB).
 
