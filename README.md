@@ -21,7 +21,7 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down as it stands, which ran `signoff run` on every configuration in signoff/ and passed (`make test` 1800 s, with `make model-spread`, `make drift` and `make plots` running beside it for part of the time). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down as it stands, which ran `signoff run` on every configuration in signoff/ and passed in 28.6 minutes (`make test` 1680 s, nothing else running). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
@@ -177,7 +177,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
-The clean-clone `.ci/run` of the commit before the last change to vi_ctrl (the weak NBIAS hold), with nothing else running, took 28 minutes on this machine's 8 cores (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml, 284 s for its faults, 143 s for the review configuration and under a minute for each drawn block. The run of the final commit above took 1800 s for `make test` beside other work. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 1179 s on the rows of signoff/lithe_gain.toml, 292 s on its faults, about 140 s on the review configuration and under a minute on each drawn block. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

@@ -205,4 +205,4 @@ The operating points from scratch still failed often. The modes testbench at ss_
 
 Cause: the clean-clone CI run of the channel with power-down spent 2145 s on the rows of signoff/lithe_gain.toml alone and was stopped in its faults after 52 minutes, against 21.4 minutes for the whole of the first signed-off channel's CI. A later clean-clone run, with the convergence fix above, spent 2283 s on those rows and 16,500 CPU-seconds in their testbenches. An operating point of the whole channel solved from scratch took about 2,450 Newton iterations at ss_cold (1,500 in the first channel), as many as some two hundred DC sweep points. The law testbench solved three of them a run (two sweeps and an AC check), the modes testbench ten, one for each AC run. In the faults, signoff ran each fault's corners two at a time, so the start-up fault ran its four starts at every corner one pair after another, and the M4 fault's chain took 2.3 minutes at tt.
 
-Fix: the law testbenches make one DC sweep from one step below the range, and the modes testbench one sweep in each mode and a single AC check, which moved there from the law runs. The chain's transient keeps 100 points a period (the span moved by 0.0006 dB at tt), the start-up testbench runs the dead states first and stops at the first start that misses, which cannot be exceeded, and every deck skips the direct Newton iteration from scratch. The M4 fault is caught by pexp_core's own span row, which reads -0.41 to 0.07 dB with the fault at every corner in seconds. The law figures did not move (span 17.403 dB and law error 0.3074 dB at ss_cold before and after, extracted core) and the mode step moved by under 0.001 dB against the AC runs. The next clean-clone run took 28 minutes (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml (7,850 CPU-seconds), 284 s for its faults and 143 s for the review configuration. The run after the weak NBIAS hold came back took 1800 s for `make test`, with `make model-spread`, `make drift` and `make plots` running beside it.
+Fix: the law testbenches make one DC sweep from one step below the range, and the modes testbench one sweep in each mode and a single AC check, which moved there from the law runs. The chain's transient keeps 100 points a period (the span moved by 0.0006 dB at tt), the start-up testbench runs the dead states first and stops at the first start that misses, which cannot be exceeded, and every deck skips the direct Newton iteration from scratch. The M4 fault is caught by pexp_core's own span row, which reads -0.41 to 0.07 dB with the fault at every corner in seconds. The law figures did not move (span 17.403 dB and law error 0.3074 dB at ss_cold before and after, extracted core) and the mode step moved by under 0.001 dB against the AC runs. The next clean-clone run took 28 minutes (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml (7,850 CPU-seconds), 284 s for its faults and 143 s for the review configuration. The clean-clone run of the final design took 28.6 minutes (`make test` 1680 s) with nothing else running.
