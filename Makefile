@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise startup-schematic clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise startup-schematic trim-codes clean
 
 all: law
 
@@ -65,6 +65,10 @@ model-spread:
 # the gain's drift over temperature at five control points, recorded in doc/drift.md
 drift:
 	$(PYTHON) model/drift.py doc/drift.md
+
+# gain at mid control at every trim code, at the five corners, recorded in doc/trim_codes.md
+trim-codes: $(GDS)
+	$(PYTHON) model/trimcodes.py doc/trim_codes.md
 
 # start-up row and its planted fault on the schematic of every block, outside CI
 startup-schematic:

@@ -28,3 +28,22 @@ Vinp inp_source mid_source dc 0 ac 0.5 sin(0 0 100k)
 Einn inn_source mid_source inp_source mid_source -1
 Rinp inp_source inp 1k
 Rinn inn_source inn 1k
+
+* trim pins through 1k
+* The sweep index trim_index steps the pins in Gray order, one pin a step, from index 0
+* at t = 0 to index 63 at t = -32, and an index above 63 reads as 63. Half a step is added
+* so that a swept index a rounding error below its integer reads right.
+Vtrim_index trim_index 0 0
+.func graybit(index, bit) = floor((min(index, 63) + 0.5 + 2^bit)/2^(bit + 1)) - 2*floor(floor((min(index, 63) + 0.5 + 2^bit)/2^(bit + 1))/2)
+Btrim0 trim0_source 0 v = {vdd}*graybit(v(trim_index), 0)
+Btrim1 trim1_source 0 v = {vdd}*graybit(v(trim_index), 1)
+Btrim2 trim2_source 0 v = {vdd}*graybit(v(trim_index), 2)
+Btrim3 trim3_source 0 v = {vdd}*graybit(v(trim_index), 3)
+Btrim4 trim4_source 0 v = {vdd}*graybit(v(trim_index), 4)
+Btrim5 trim5_source 0 v = {vdd}*graybit(v(trim_index), 5)
+Rtrim0 trim0_source trim0 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim3 trim3_source trim3 1k
+Rtrim4 trim4_source trim4 1k
+Rtrim5 trim5_source trim5 1k

@@ -12,7 +12,11 @@ XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 Vexp drive 0 dc 0.15 ac 1
 XRsource drive vexp 0 rppd w=1u l=770u ; core output resistance
 
-Xtail vdd 0 nbias vexp psrc ntail vdd 0 vi_tail
+Xtail vdd 0 nbias vexp psrc ntail rtb vdd 0 vi_tail
+
+* TRIM STRING AT t = 0
+.include $ROOT/circuits/trim_dac.spice
+Xtrim vdd 0 rtb 0 0 0 0 0 0 trim_dac
 
 * PSRC LOAD
 * The eight PMOS sources of the gain cell in wide mode, drains held where GP and GN sit.

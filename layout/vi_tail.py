@@ -47,7 +47,7 @@ DEVICES = {
 # devices with a dummy of their own size at the end of their group
 MATCHED = {"XM1", "XM2", "XMS1A", "XMS1B", "XMS1C", "XMS2A", "XMS2B", "XMS2C", "XMK1", "XMK2", "XML1", "XML2",
            "XMPS", "XMPC", "XMN"}
-RT = (0.5, 98, 6)  # w, l of each segment, segments
+RT = (0.5, 49, 6)  # w, l of each segment, segments
 RZ = (0.5, 100, 4)
 CC = (30, 30)
 
@@ -70,10 +70,10 @@ ROWS = {
     ],
 }
 BODY = {"n": "VSS", "p": "VDD", "t": "tail"}
-PORTS = ["VDD", "VSS", "NBIAS", "VEXP", "PSRC", "NTAIL", "ENP", "ENN"]
+PORTS = ["VDD", "VSS", "NBIAS", "VEXP", "PSRC", "NTAIL", "RTB", "ENP", "ENN"]
 # quiet nets between the loop's high-impedance nets
 SPINE_ORDER = ["VSS", "gate", "VDD", "stage1", "NBIAS", "null", "pbias", "rt", "cbias", "fold_p", "PSRC",
-               "fold_n", "NTAIL", "mirror", "cascode", "tail", "VEXP", "nrep", "ENP", "ENN"]
+               "fold_n", "NTAIL", "mirror", "cascode", "tail", "VEXP", "nrep", "RTB", "ENP", "ENN"]
 
 # RULES AND PITCHES
 GAP = 0.9  # between device actives
@@ -241,7 +241,7 @@ def chain(first, count, start, finish):
 
 
 chain(1, RZ[2], "gate", "null")
-chain(RZ[2] + 3, RT[2], "rt", "VSS")
+chain(RZ[2] + 3, RT[2], "rt", "RTB")
 resistor_right = max(RT[1], RZ[1]) + 0.43 + 1.2 + 0.78
 resistor_left = -0.43 - 1.2 - 0.78
 resistor_top = resistor_y + (len(rows) - 1) * RES_PITCH + 0.25 + 1.2 + 0.78

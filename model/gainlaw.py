@@ -170,12 +170,15 @@ class CoreLaw:
 
 
 # VI_TAIL
-#   IE = (VEXP - offset)/RT, and the tail copy IT = copy·IE
+#   IE = (VEXP - offset)/(RT + Rtrim(t)), and the tail copy IT = copy·IE
+# The block run holds the string at t = 0, so the fitted resistance is RT + Rtrim(0), and a
+# moved code changes Rtrim alone.
 
 @dataclass
 class TailLaw:
-    rt: float                       # Ohm
+    rt: float                       # Ohm, above RTB
     offset: float = 0.0             # V
+    rtrim: float = 0.0              # Ohm, the string below RTB at the code in use
     departure: object = _no_departure   # IE over the law, less one, against VEXP
     copy: object = None             # IT/IE against VEXP
     copy_scale: float = 1.0
@@ -183,30 +186,36 @@ class TailLaw:
 
     def ie(self, vexp):
         _within("VEXP", vexp, *self.span)
-        return (np.asarray(vexp) - self.offset) / self.rt * (1 + self.departure(vexp))
+        return (np.asarray(vexp) - self.offset) / (self.rt + self.rtrim) * (1 + self.departure(vexp))
 
     def it(self, vexp):
         ratio = 1.0 if self.copy is None else self.copy(vexp)
         return self.ie(vexp) * ratio * self.copy_scale
 
-    @classmethod
-    def from_run(cls, vexp, ie, it):
-        (slope, intercept) = np.polyfit(vexp, ie, 1)
+    @staticmethod
+    def _split(slope, intercept, rtrim):
         if slope <= 0:
             raise ModelError("vi_tail: IE does not rise with VEXP")
-        rt, offset = 1 / slope, -intercept / slope
-        law = cls(rt, offset, span=(vexp.min(), vexp.max()))
-        law.departure = PchipInterpolator(vexp, ie / ((vexp - offset) / rt) - 1)
+        if rtrim >= 1 / slope:
+            raise ModelError(f"vi_tail: Rtrim(0) of {rtrim:.4g} Ohm is not below the fitted "
+                             f"RT + Rtrim(0) of {1 / slope:.4g} Ohm")
+        return 1 / slope - rtrim, -intercept / slope
+
+    @classmethod
+    def from_run(cls, vexp, ie, it, rtrim=0.0):
+        rt, offset = cls._split(*np.polyfit(vexp, ie, 1), rtrim)
+        law = cls(rt, offset, rtrim, span=(vexp.min(), vexp.max()))
+        law.departure = PchipInterpolator(vexp, ie / ((vexp - offset) / (rt + rtrim)) - 1)
         law.copy = PchipInterpolator(vexp, it / ie)
         return law
 
-    def refit(self, vexp, ie, it):
-        slope, intercept = np.polyfit(vexp, ie / (1 + self.departure(vexp)), 1)
+    def refit(self, vexp, ie, it, rtrim=0.0):
+        rt, offset = self._split(*np.polyfit(vexp, ie / (1 + self.departure(vexp)), 1), rtrim)
         copy_scale = float(np.mean(it / ie / self.copy(vexp)))
-        return replace(self, rt=1 / slope, offset=-intercept / slope, copy_scale=copy_scale)
+        return replace(self, rt=rt, offset=offset, rtrim=rtrim, copy_scale=copy_scale)
 
     def parameters(self):
-        return {"rt": self.rt, "offset": self.offset, "copy_scale": self.copy_scale}
+        return {"rt": self.rt, "offset": self.offset, "rtrim": self.rtrim, "copy_scale": self.copy_scale}
 
 
 def read_line(reader_current, reader_voltage, line_voltage, name):
@@ -217,6 +226,31 @@ def read_line(reader_current, reader_voltage, line_voltage, name):
         raise ModelError(f"{name} reader: the diode voltage is not monotonic")
     _within(f"{name} line voltage", line_voltage, voltage[0], voltage[-1])
     return np.exp(np.interp(line_voltage, voltage, np.log(current)))
+
+
+# TRIM_DAC
+#   Rtrim(t) = (31 - t)·unit + the on-resistance of the bypass switches, as measured at each code
+
+@dataclass
+class TrimLaw:
+    codes: np.ndarray
+    resistance: np.ndarray          # Ohm
+
+    def rtrim(self, code):
+        found = np.flatnonzero(self.codes == code)
+        if found.size != 1:
+            raise ModelError(f"trim_dac: code {code} is not in the block run")
+        return float(self.resistance[found[0]])
+
+    @classmethod
+    def from_run(cls, codes, resistance):
+        if np.any(codes != np.round(codes)) or np.unique(codes).size != codes.size:
+            raise ModelError("trim_dac: the codes are not distinct integers")
+        order = np.argsort(codes)
+        codes, resistance = codes[order].astype(int), resistance[order]
+        if np.any(resistance <= 0) or np.any(np.diff(resistance) >= 0):
+            raise ModelError("trim_dac: the string's resistance does not fall as the code rises")
+        return cls(codes, resistance)
 
 
 # GAIN_CELL
@@ -309,6 +343,10 @@ class Channel:
         vexp = self.core.vexp(x, self.control.scale(control))
         return x, vexp, self.tail.ie(vexp), self.tail.it(vexp)
 
+    def at_code(self, trim, code):
+        """The same channel with the string at another code, Rtrim being all that moves."""
+        return replace(self, tail=replace(self.tail, rtrim=trim.rtrim(code)))
+
     def gain_db(self, control):
         _, _, ie, it = self.currents(control)
         level = self.cell.output_level(ie)
@@ -368,7 +406,8 @@ def read_core(folder):
     return x[:rows], np.array(CORE_SCALES), vexp.reshape(count, rows)
 
 
-def read_tail(folder):
+def read_tail_lines(folder):
+    """VEXP, IE and IT of the vi_tail run, with the string at t = 0."""
     folder = Path(folder)
     vexp, psrc, ntail = read_vectors(folder / "vi_tail.txt", 2)
     psrc_current, psrc_reader = read_vectors(folder / "psrc_reader.txt", 1)
@@ -376,6 +415,14 @@ def read_tail(folder):
     ie = read_line(psrc_current, psrc_reader, psrc, "PSRC")
     it = read_line(ntail_current, ntail_reader, ntail, "NTAIL")
     return vexp, ie, it
+
+
+def read_tail(folder):
+    return (*read_tail_lines(folder), trim_from_folder(folder).rtrim(0))
+
+
+def trim_from_folder(folder):
+    return TrimLaw.from_run(*read_vectors(Path(folder) / "trim_dac.txt", 1))
 
 
 def read_cell(folder):

@@ -17,6 +17,7 @@ import lawfit  # noqa: E402
 
 DECKS = Path("benches/model")
 LAW_POINTS = 21
+TOP_CODE = 31
 SEED_LINE = re.compile(r"\s*\.options?\s+seed\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -105,6 +106,25 @@ def lowest_pole(rows, name):
     return min(row[2] for row in rows)
 
 
+def trim_run(run, folder, control, core):
+    """The trim string's law, measured at the IE of mid control in vi_tail's own run."""
+    vexp, ie, _ = gainlaw.read_tail_lines(folder)
+    middle = np.array([0.0])
+    vexp_mid = core.vexp(control.x(middle), control.scale(middle))[0]
+    if not vexp.min() <= vexp_mid <= vexp.max():
+        raise BenchError(f"vi_tail: VEXP {vexp_mid:.4g} V at mid control is outside its run")
+    run("trim_dac", params={"string_current": float(np.interp(vexp_mid, vexp, ie))})
+    return gainlaw.trim_from_folder(folder)
+
+
+def channel_gain(path, points):
+    """The gain of a channel run, at the model's control points."""
+    channel_points, gain_db = gainlaw.read_vectors(path, 1)
+    if channel_points.shape != points.shape or not np.allclose(channel_points, points):
+        raise BenchError(f"{path.name}: control points {channel_points} are not the model's")
+    return gain_db
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -133,6 +153,7 @@ def main():
         run("pexp_core", params={"core_sum": control.current_sum})
         core = gainlaw.law_from_folder("core", folder)
         run("vi_tail", params=nbias)
+        trim = trim_run(run, folder, control, core)
         tail = gainlaw.law_from_folder("tail", folder)
         _, _, ie_top, _ = gainlaw.Channel(control, core, tail, None, None).currents(np.array([0.5]))
         cell_log = run("gain_cell", params=nbias, csparams={"noise_current": float(ie_top[0])})
@@ -152,17 +173,24 @@ def main():
         points = np.array(gainlaw.CONTROL_POINTS)
         model_db = model.gain_db(points)
 
-        # CHANNEL RUN
+        # CHANNEL RUNS
         # Under mismatch each ngspice run draws its own devices, so a channel run would
         # be another sample than the block runs, and is left out.
-        channel_db = None
+        channel_db = trim_model_db = trim_channel_db = None
         if not sampled:
             channel_log = run("channel")
-            channel_points, channel_db = gainlaw.read_vectors(folder / "channel.txt", 1)
-            if not np.allclose(channel_points, points):
-                raise BenchError(f"channel.txt: control points {channel_points} are not the model's")
+            channel_db = channel_gain(folder / "channel.txt", points)
             ac_check = echoed(channel_log, "channel_ac_check", "channel")
             agreement = gainlaw.worst_difference(model_db, channel_db)
+
+            # TOP CODE
+            trim_model_db = model.at_code(trim, TOP_CODE).gain_db(points)
+            trim_log = run("channel_trim")
+            code = echoed(trim_log, "channel_trim_code", "channel_trim")
+            if code != [[TOP_CODE]]:
+                raise BenchError(f"channel_trim: the pins read code {code}, not {TOP_CODE:+d}")
+            trim_channel_db = channel_gain(folder / "channel_trim.txt", points)
+            trim_agreement = gainlaw.worst_difference(trim_model_db, trim_channel_db)
     except (gainlaw.ModelError, lawfit.LawError, BenchError) as error:
         print(f"modelbench: {error}", file=sys.stderr)
         return 1
@@ -173,6 +201,9 @@ def main():
         "control_points": list(points),
         "model_db": list(model_db),
         "channel_db": None if channel_db is None else list(channel_db),
+        "trim": {"codes": trim.codes.tolist(), "resistance": trim.resistance.tolist()},
+        "trim_model_db": None if trim_model_db is None else list(trim_model_db),
+        "trim_channel_db": None if trim_channel_db is None else list(trim_channel_db),
         "cell_poles": cell_poles,
         "buffer_poles": buffer_poles,
     }
@@ -191,6 +222,10 @@ def main():
             print(f"{point:+14.2f}   {left:10.3f}   {right:12.3f}")
         print(f"agreement_db = {agreement:.4f}")
         print(f"channel_ac_check_db = {ac_check[0][0]:.3g}")
+        print(f"VCTL - VMID (V)   model (dB)   channel (dB)   at code {TOP_CODE:+d}")
+        for point, left, right in zip(points, trim_model_db, trim_channel_db):
+            print(f"{point:+14.2f}   {left:10.3f}   {right:12.3f}")
+        print(f"trim_agreement_db = {trim_agreement:.4f}")
     print(f"model_span_db = {span:.4f}")
     print(f"model_error_db = {error:.4f}")
     print(f"model_slope_db_per_v = {slope:.3f}")
@@ -204,6 +239,8 @@ def main():
     print(f"core_zero = {core.zero:.4f}")
     print(f"core_offset_mv = {1e3 * core.offset:.3f}")
     print(f"rt_kohm = {1e-3 * tail.rt:.2f}")
+    print(f"rtrim_zero_kohm = {1e-3 * trim.rtrim(0):.3f}")
+    print(f"rtrim_top_kohm = {1e-3 * trim.rtrim(TOP_CODE):.3f}")
     print(f"tail_offset_mv = {1e3 * tail.offset:.3f}")
     print(f"cell_pole_mhz = {1e-6 * cell_pole:.3f}")
     print(f"buffer_pole_mhz = {1e-6 * buffer_pole:.3f}")

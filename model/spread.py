@@ -20,6 +20,11 @@ DRAWS = [
     ("law_low_power", "ff_cold", ["gain_span_low_power", "law_error_low_power"]),
 ]
 
+# bench and corners whose rows are two-sided, recorded by signoff's own verdicts alone
+VERDICT_DRAWS = [
+    ("trim", "ss_cold,ff_hot"),
+]
+
 
 class SpreadError(RuntimeError):
     pass
@@ -119,6 +124,14 @@ def main(argv):
             lines.append(f"| {name} | {corner} | {words} {bound:g} | {len(rows[name])} | "
                          f"{mean:.3f} | {sigma:.3f} | {worst:.3f} | {misses} | {statistic} = {edge:.3f} |")
 
+    trim_lines = []
+    for bench, corners in VERDICT_DRAWS:
+        _, kinds, verdicts = simulate(bench, corners, args.samples, args.seed)
+        netlists |= kinds
+        if not verdicts:
+            raise SpreadError(f"{bench} at {corners} printed no verdict")
+        trim_lines += [f"- {bench} at {corners}: {line[4:]}" for line in verdicts]
+
     drawn = drawn_cells(CONFIG)
     if drawn:
         netlist = (f"{' and '.join(drawn)} from their extracted layouts (capacitance only), the other blocks "
@@ -141,6 +154,11 @@ def main(argv):
         "signoff's own verdicts on the 3-sigma rows over the same draw:",
         "",
         *verdict_lines,
+        "",
+        "The trim rows are two-sided, and signoff's verdicts on the same draw stand for them. The search "
+        "runs at 27 C at the process and supply of ss_cold and ff_hot, as in the channel's trim rows:",
+        "",
+        *trim_lines,
         "",
     ]
     Path(args.record).write_text("\n".join(text))

@@ -295,7 +295,99 @@ def test_tail_refit_takes_rt_offset_and_copy_scale():
     assert sample.rt == pytest.approx(330e3, rel=1e-9)
     assert sample.offset == pytest.approx(0.004, abs=1e-12)
     assert sample.copy_scale == pytest.approx(0.97, rel=1e-9)
-    assert sample.parameters() == pytest.approx({"rt": 330e3, "offset": 0.004, "copy_scale": 0.97}, rel=1e-9)
+    assert sample.parameters() == pytest.approx({"rt": 330e3, "offset": 0.004, "rtrim": 0.0, "copy_scale": 0.97},
+                                                rel=1e-9)
+
+
+# TRIM STRING BELOW RT
+
+def trim_law():
+    # Rtrim(t) = (31 - t) units of 4.8k, and 1 % of a unit for each unit bypassed
+    codes = np.arange(-32, 32)
+    return gainlaw.TrimLaw.from_run(codes.astype(float), 4.8e3 * (31 - codes) + 48 * (codes + 32))
+
+
+def test_trim_law_at_known_codes():
+    trim = trim_law()
+    assert trim.rtrim(0) == pytest.approx(148.8e3 + 1.536e3, rel=1e-12)
+    assert trim.rtrim(31) == pytest.approx(3.024e3, rel=1e-12)
+    assert trim.rtrim(-32) == pytest.approx(302.4e3, rel=1e-12)
+
+
+def test_tail_law_with_the_string_at_known_points():
+    # (0.305 - 0.005)/(150k + 150k) at t = 0, (0.305 - 0.005)/(150k + 3k) at t = +31
+    tail = gainlaw.TailLaw(rt=150e3, offset=0.005, rtrim=150e3)
+    assert tail.ie(np.array([0.305])) == pytest.approx([1e-6], rel=1e-12)
+    assert replace(tail, rtrim=3e3).ie(np.array([0.305])) == pytest.approx([1.960784314e-6], rel=1e-9)
+
+
+def test_tail_fit_leaves_rt_above_the_string():
+    vexp = np.linspace(0.02, 0.9, 45)
+    ie = (vexp - 0.002) / 310e3
+    tail = gainlaw.TailLaw.from_run(vexp, ie, 1.01 * ie, rtrim=150e3)
+    assert tail.rt == pytest.approx(160e3, rel=1e-9)
+    assert tail.rtrim == 150e3
+    assert tail.ie(vexp) == pytest.approx(ie, rel=1e-9)
+    moved = replace(tail, rtrim=3e3)
+    assert moved.ie(vexp) == pytest.approx((vexp - 0.002) / 163e3, rel=1e-9)
+    assert moved.it(vexp) == pytest.approx(1.01 * (vexp - 0.002) / 163e3, rel=1e-9)
+
+
+def test_moved_string_keeps_the_tail_departure():
+    vexp, ie, it = tail_run(rt=310e3, offset=0.002)
+    whole = gainlaw.TailLaw.from_run(vexp, ie, it)
+    tail = gainlaw.TailLaw.from_run(vexp, ie, it, rtrim=150e3)
+    assert tail.rt == pytest.approx(whole.rt - 150e3, rel=1e-9)
+    moved = replace(tail, rtrim=3e3)
+    assert moved.ie(vexp) == pytest.approx(ie * whole.rt / (whole.rt - 147e3), rel=1e-9)
+
+
+def test_tail_refit_leaves_rt_above_the_sample_string():
+    nominal = gainlaw.TailLaw(rt=160e3, offset=0.002, rtrim=150e3, departure=lambda vexp: 0.03 * vexp ** 2,
+                              copy=lambda vexp: 1.01 - 0.02 * vexp)
+    sample = nominal.refit(*tail_run(rt=330e3, offset=0.004), rtrim=152e3)
+    assert sample.rt == pytest.approx(178e3, rel=1e-9)
+    assert sample.rtrim == 152e3
+
+
+def test_string_above_the_fitted_total_fails():
+    with pytest.raises(gainlaw.ModelError, match="is not below the fitted"):
+        gainlaw.TailLaw.from_run(*tail_run(rt=310e3), rtrim=320e3)
+
+
+def test_top_code_raises_the_gain_by_the_ratio_of_resistances():
+    # IE and IT rise as (RT + Rtrim(0))/(RT + Rtrim(31)) = 300k/153k, 5.849 dB
+    trim = gainlaw.TrimLaw(np.array([0, 31]), np.array([150e3, 3e3]))
+    channel = replace(ideal_channel(), tail=gainlaw.TailLaw(rt=150e3, rtrim=150e3))
+    change = channel.at_code(trim, 31).gain_db(POINTS) - channel.gain_db(POINTS)
+    assert np.allclose(change, 20 * math.log10(300 / 153), atol=1e-9)
+    assert change[0] == pytest.approx(5.849, abs=0.001)
+    assert channel.at_code(trim, 0).gain_db(POINTS) == pytest.approx(channel.gain_db(POINTS), abs=1e-12)
+
+
+def test_code_outside_the_trim_run_fails():
+    trim = gainlaw.TrimLaw(np.array([0, 31]), np.array([150e3, 3e3]))
+    with pytest.raises(gainlaw.ModelError, match="code 5 is not in the block run"):
+        ideal_channel().at_code(trim, 5)
+
+
+@pytest.mark.parametrize("codes, resistance, words", [
+    ([0.0, 1.0, 1.0], [150e3, 145e3, 140e3], "not distinct integers"),
+    ([0.0, 0.5, 1.0], [150e3, 145e3, 140e3], "not distinct integers"),
+    ([0.0, 1.0, 2.0], [140e3, 145e3, 150e3], "does not fall"),
+    ([0.0, 1.0, 2.0], [150e3, 145e3, -1.0], "does not fall"),
+])
+def test_string_that_is_not_a_trim_fails(codes, resistance, words):
+    with pytest.raises(gainlaw.ModelError, match=f"trim_dac: .*{words}"):
+        gainlaw.TrimLaw.from_run(np.array(codes), np.array(resistance))
+
+
+def test_trim_run_in_any_order_reads_the_same():
+    trim = trim_law()
+    shuffled = np.random.default_rng(3).permutation(trim.codes.size)
+    other = gainlaw.TrimLaw.from_run(trim.codes[shuffled].astype(float), trim.resistance[shuffled])
+    assert other.rtrim(31) == trim.rtrim(31)
+    assert other.rtrim(-32) == trim.rtrim(-32)
 
 
 def test_cell_law_at_known_points():
@@ -430,6 +522,8 @@ def good_folder(folder):
     np.savetxt(folder / "gain_cell.txt", np.column_stack([ie, gain, ie, level]))
     level = np.linspace(1.5, 2.5, 11)
     np.savetxt(folder / "out_buf.txt", np.column_stack([level, 0.8 + 0.01 * level]))
+    trim = trim_law()
+    np.savetxt(folder / "trim_dac.txt", np.column_stack([trim.codes, trim.resistance]))
 
 
 def test_good_folder_reads(tmp_path):
@@ -437,12 +531,13 @@ def test_good_folder_reads(tmp_path):
     channel = gainlaw.channel_from_folder(tmp_path)
     assert channel.control.x(np.array([0.0])) == pytest.approx([0.0], abs=1e-9)
     assert gainlaw.read_nbias(tmp_path) == pytest.approx(0.8)
-    assert channel.tail.rt == pytest.approx(300e3, rel=1e-3)
+    assert channel.tail.rt + channel.tail.rtrim == pytest.approx(300e3, rel=1e-3)
+    assert channel.tail.rtrim == pytest.approx(150.336e3, rel=1e-12)
 
 
 @pytest.mark.parametrize("name, block", [
     ("vi_ctrl.txt", "control"), ("pexp_core.txt", "core"), ("vi_tail.txt", "tail"),
-    ("psrc_reader.txt", "tail"), ("ntail_reader.txt", "tail"), ("gain_cell.txt", "cell"),
+    ("psrc_reader.txt", "tail"), ("ntail_reader.txt", "tail"), ("trim_dac.txt", "tail"), ("gain_cell.txt", "cell"),
     ("out_buf.txt", "buffer")])
 @pytest.mark.parametrize("garble, words", [
     ("nan(ind)", "not a number"), ("nan", "not a finite number"), ("-inf", "not a finite number"),
@@ -467,6 +562,24 @@ def test_truncated_block_run_fails(tmp_path, name, block):
     (tmp_path / name).write_text("\n".join(lines) + "\n")
     with pytest.raises(gainlaw.ModelError, match=rf"{name}:{len(lines)}: expected \d+ columns"):
         gainlaw.law_from_folder(block, tmp_path)
+
+
+def test_missing_trim_run_fails(tmp_path):
+    good_folder(tmp_path)
+    (tmp_path / "trim_dac.txt").unlink()
+    with pytest.raises(gainlaw.ModelError, match="cannot read .*trim_dac.txt"):
+        gainlaw.law_from_folder("tail", tmp_path)
+    with pytest.raises(gainlaw.ModelError, match="cannot read .*trim_dac.txt"):
+        gainlaw.trim_from_folder(tmp_path)
+
+
+def test_trim_run_without_code_zero_fails(tmp_path):
+    good_folder(tmp_path)
+    trim = trim_law()
+    kept = trim.codes != 0
+    np.savetxt(tmp_path / "trim_dac.txt", np.column_stack([trim.codes[kept], trim.resistance[kept]]))
+    with pytest.raises(gainlaw.ModelError, match="code 0 is not in the block run"):
+        gainlaw.law_from_folder("tail", tmp_path)
 
 
 def test_core_sweeps_on_other_grids_fail(tmp_path):

@@ -9,9 +9,10 @@ Vnbias nbias 0 {nbias_level}
 
 * LINE FIXTURES
 * The PSRC and NTAIL diodes of vi_tail, carrying IE and its tail copy IT. The
-* swept level sets IE from 50 nA to 4 uA on a logarithmic scale.
+* swept level sets IE from 50 nA to 8 uA on a logarithmic scale. The top is well
+* above the largest IE at trim code +31, 4.4 uA at ff_hot (model testbench).
 Vlevel level 0 0
-Bpsrc psrc_sink 0 I = 50n*exp(log(80)*v(level))
+Bpsrc psrc_sink 0 I = 50n*exp(log(160)*v(level))
 Vsense psrc psrc_sink 0
 XMpsrc psrc psrc vdd vdd sg13_hv_pmos w=4u l=8u m=2 mm_ok=0
 Fntail vdd ntail Vsense 1
@@ -40,7 +41,7 @@ let fail = -1
 
 * GAIN AND OUTPUT LEVEL AGAINST IT
 * The gain is the incremental one between -0.5 mV and +0.5 mV of differential input.
-dc Vinp -0.25m 0.25m 0.5m Vlevel 0 1 0.025
+dc Vinp -0.25m 0.25m 0.5m Vlevel 0 1 0.02
 let points = length(v(gp))/2
 let low = vector(points)
 let high = vector(points)
@@ -58,9 +59,12 @@ let gain = (high - low)/1m
 setscale tail_current
 wrdata gain_cell.txt gain level_gp
 
-* POLE AT FIVE TAIL CURRENTS
-foreach level 0 0.25 0.5 0.75 1
-  alter Vlevel dc = $level
+* POLE AT SIX TAIL CURRENTS
+* The currents are set apart from the sweep's ends, so that the lowest pole is read at
+* the same currents when the sweep is widened.
+foreach current 50n 150n 450n 1.35u 4u 8u
+  let level = log($current/50n)/log(160)
+  alter Vlevel dc = level
   ac dec 10 10k 1g
   let response = db(v(gp) - v(gn))
   let gain_10k = fail
@@ -68,14 +72,14 @@ foreach level 0 0.25 0.5 0.75 1
   let edge = gain_10k - 3
   let pole_hz = fail
   meas ac pole_hz when response = $&edge fall=1
-  let current = 50n*exp(log(80)*$level)
-  echo "cell_pole $&current $&gain_10k $&pole_hz"
+  let tail_current = $current
+  echo "cell_pole $&tail_current $&gain_10k $&pole_hz"
   destroy
 end
 
 * NOISE AT THE TAIL CURRENT OF MAXIMUM GAIN
 * vinp drives both inputs in antiphase, so the differential input noise is twice inoise.
-let noise_level = log(noise_current/50n)/log(80)
+let noise_level = log(noise_current/50n)/log(160)
 alter Vlevel dc = noise_level
 noise v(gp, gn) Vinp dec 20 1k 1meg
 setplot noise1

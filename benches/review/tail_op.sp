@@ -9,7 +9,8 @@ XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode of vi_ctrl
 XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
 Vexp vexp 0 0.03
-Xtail vddtail 0 nbias vexp psrc ntail vddtail 0 vi_tail
+Xtail vddtail 0 nbias vexp psrc ntail rtb vddtail 0 vi_tail
+Xtrim vddtail 0 rtb 0 0 0 0 0 0 trim_dac ; t = 0
 
 * IE AND COPY PROBES
 * Each probe unit has its drain held at its reference's drain, so it carries exactly
