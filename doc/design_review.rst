@@ -88,8 +88,7 @@ Review of the signed-off channel
 
 Once every row was met, what landed was reviewed again, by reading and by runs that the design
 work never used (a mismatch draw on another seed, supply and gain-step runs). A review of the
-power-down and trim plan followed (P1 to P6). P1 to P3 and P5 are met by the gain trim, which is
-not built yet.
+power-down and trim plan followed (P1 to P6). P1 to P3 and P5 are met by the gain trim.
 
 ====  ============================================================  ========  ==============================================================  ==========================================
 Case  Failing case                                                  Severity  Fix                                                             Covered by
@@ -110,8 +109,9 @@ D5    vi_tail's VDD well and the input pair's well (on its common   serious   We
       source) were 1.60 um apart against 1.80 um (NW.b1), and the             layouts, measured by layout/well_spacing.py. The deck's blind   configurations, and a 'tool:' row in the
       kit's DRC deck joins the two wells through the PMOS between             spot is shown by tests/cases/nw_b1_blind_spot.py (one NW.b1     pending list
       them.                                                                   error with the wells alone, none once a PMOS joins them).
-D6    The model's agreement is a replay, because each block law     serious   The trim moves Rtrim in the transistors and only Rtrim in the   open until the gain trim lands
-      keeps its measured residual.                                            model, so the agreement becomes a prediction.
+D6    The model's agreement is a replay, because each block law     serious   The model takes Rtrim(t) from a trim_dac block run into IE =    trim_model_agreement, at t = +31 at every
+      keeps its measured residual.                                            VEXP/(RT + Rtrim), and the channel at t = +31 is predicted by   corner
+                                                                              moving Rtrim alone.
 D7    The model's block decks of one mismatch sample shared one     minor     Each block deck of a sample gets its own seed, drawn from the   model_spread record (make model-spread),
       seed, so their draws were correlated (0.997).                           sample's seed and the block's name.                             model tests
 D8    The power testbench would report a dead channel's current.    minor     power reads wide_uw = 1e6 unless IE in the transient lies       power
@@ -127,12 +127,16 @@ D12   No dummy beside vi_tail's NTAIL reference, an inner label     minor     Du
       (rt) in the top cell, 162 fF on resistor bodies, two layout             layout/pcells.py. The 162 fF is Magic's floating resistor
       scripts repeating 50 lines, model plots labelled                        bodies, with no wire over them. Plots say model, schematic or
       "transistors", 11 of 17 law mutants surviving the tests.                extracted, and the model tests kill 83 of 83 hand mutants.
-P1    A trim of IL cannot reach its range, since the gain goes as   serious   The trim acts on IT through an rppd string below RT.            the trim rows, with the gain trim
-      IL^-0.65.
-P2    The trim rows did not fit in CI.                              serious   Sampled search at ss_cold and ff_hot only, the 64-code sweep    a timed CI run, with the gain trim
-                                                                              outside CI.
-P3    A search at every corner hides temperature drift.             serious   Search at 27 C, code held at the corner's temperature.          trim_residual and trim_held, with the gain
-                                                                                                                                              trim
+P1    A trim of IL cannot reach its range, since the gain goes as   serious   trim_dac, a binary string of 63 equal rppd units below RT,      trim_range_low, trim_range_high,
+      IL^-0.65.                                                               each segment bypassed by a switch scaled with it, so IE =       trim_step, trim_step_size and their
+                                                                              VEXP/(RT + Rtrim(t)) and the gain goes as IT.                   every-corner rows, trim_stability, the
+                                                                                                                                              fault trim_bits_swapped, make trim-codes
+P2    The trim rows did not fit in CI.                              serious   One DC sweep a half of the code, in Gray order, for the whole   trim_residual_mismatch, trim_carry_step
+                                                                              64-code search; samples at ss_cold and ff_hot only; the laws    and trim_top_step on 20 samples, a timed
+                                                                              at the found code nominal; the 64 codes at each corner's own    clean-clone CI run
+                                                                              temperature outside CI.
+P3    A search at every corner hides temperature drift.             serious   Search at 27 C at the corner's process and supply, code held    trim_residual, trim_held
+                                                                              at the corner's temperature.
 P4    Every wake-up passed through the core's neutral state.        minor     Open. The core's supply switch closes on EN alone. A bias       wake_up (met), bias_absent_current
                                                                               sense that closed it on NBIAS met every row but slowed the      (open, in the pending list)
                                                                               DC sweeps past CI's time (failure notes).

@@ -95,10 +95,11 @@ The model testbench (model/modelbench.py, the bench `model`) runs each block alo
 | EN | input | VSS for power-down, VDD for on | held low inside by a keeper that lets go once the pin is driven high, so an open pin gives power-down |
 | INP, INN | input | common mode VMID | |
 | OUTP, OUTN | output | common mode about 1.2 to 2.0 V | each drives 1 pF |
+| TRIM0 to TRIM5 | input | VSS or VDD, static | the gain code t in two's complement, TRIM5 the sign; each held low inside by a keeper that lets go once the pin is driven high, so open pins give t = 0 |
 
 The VCTL pull loads VMID. A VMID taken from a high-impedance divider moves with VCTL and shrinks the span, so the VMID source must stay at or below 10 kOhm. In the law testbench at tt with the VMID source raised from 10 kOhm to 5 MOhm, the span fell from 16.7 dB to 2.9 dB (schematic, run by hand on a copy of the testbench).
 
-An open VCTL gives mid gain. The speed and enable inverters, the leg switches and the power-down switches see the full supply across their gates, which is 3.6 V at the top of the supply range. The process specification gives the thick-oxide devices for a 3.3 V supply and a drain-source breakdown of at least 5.3 V, and names no other gate limit.
+An open VCTL gives mid gain. The speed, enable and trim inverters, the trim switches' drivers, the leg switches and the power-down switches see the full supply across their gates, which is 3.6 V at the top of the supply range. The process specification gives the thick-oxide devices for a 3.3 V supply and a drain-source breakdown of at least 5.3 V, and names no other gate limit.
 
 ### Power-down
 
@@ -114,7 +115,8 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 |---|---|---|
 | vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
 | pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
-| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
+| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (153 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
+| trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, pin inverters and keepers, switch drivers |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
 
@@ -153,6 +155,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 | `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
+| `make trim-codes` | `signoff run signoff/extra/trim_codes.toml`, the gain at mid control at all 64 trim codes at each corner's own temperature, recorded with the run's rows, misses too, in doc/trim_codes.md |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
@@ -163,7 +166,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and four planted faults |
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the trim rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and five planted faults |
 | signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, the crossed gate-strap fault and the M4 diode fault |
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability, well_spacing |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
@@ -171,6 +174,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
 | signoff/extra/schematic_startup.toml | models | the start-up row and its planted fault on the schematic of every block, run by `make startup-schematic` and not by CI |
+| signoff/extra/trim_codes.toml | models | the gain at every trim code at the five corners, with the steps and the range at each corner's temperature, run by `make trim-codes` and not by CI |
 | signoff/extra/characterisation.toml | models | the integrator's figures with mismatch samples or long transients, run by `make characterise` and not by CI |
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
@@ -187,4 +191,5 @@ That run spent 1179 s on the rows of signoff/lithe_gain.toml, 292 s on its fault
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
 - doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on the channel with power-down, before the NBIAS hold came back as a weak switch.
+- doc/trim_codes.md: the gain at every trim code at the five corners, written by `make trim-codes`.
 - doc/failures.md: each design failure met, with its cause and fix.

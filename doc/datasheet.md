@@ -19,7 +19,7 @@ The gain law comes from a MOS pseudo-exponential function generator (W. Liu and 
                                                                    +-----------+         +---------+
 ```
 
-The SPEED pin scales the gain cell's tail, its loads and the buffer's current by four together, so the gain stays put between the modes and only the bandwidth and the current change.
+The SPEED pin scales the gain cell's tail, its loads and the buffer's current by four together, so the gain stays put between the modes and only the bandwidth and the current change. The gain-trim DAC trim_dac hangs below RT in vi_tail, from the node RTB to VSS.
 
 ## Pins
 
@@ -34,8 +34,9 @@ The SPEED pin scales the gain cell's tail, its loads and the buffer's current by
 | EN | static logic | in | VSS (power-down) or VDD (on) | held low inside by a keeper that lets go once the pin is driven high; 1 kOhm source in the testbenches |
 | INP, INN | analog voltage | in | common mode VMID | 1 kOhm source each in the testbenches |
 | OUTP, OUTN | analog voltage | out | common mode about 1.2 to 2.0 V | 1 pF to VSS each |
+| TRIM0 to TRIM5 | static logic | in | VSS or VDD, the gain code t in two's complement, TRIM5 the sign | each held low inside by a keeper that lets go once the pin is driven high; 1 kOhm source in the testbenches |
 
-The gain rises with VCTL. An open VCTL gives mid gain, an open SPEED gives low-power mode and an open EN gives power-down. The VCTL pull loads VMID, so a VMID taken from a high-impedance divider moves with VCTL and shrinks the span. With a 5 MOhm VMID source the span fell to 2.9 dB at tt (law testbench, schematic, run once by hand on a copy of the testbench), which is why both sources are limited to 10 kOhm.
+The gain rises with VCTL. An open VCTL gives mid gain, an open SPEED gives low-power mode, an open EN gives power-down and open TRIM pins give the untrimmed gain (t = 0). The VCTL pull loads VMID, so a VMID taken from a high-impedance divider moves with VCTL and shrinks the span. With a 5 MOhm VMID source the span fell to 2.9 dB at tt (law testbench, schematic, run once by hand on a copy of the testbench), which is why both sources are limited to 10 kOhm.
 
 ## Default conditions
 
@@ -51,6 +52,7 @@ Every figure below is taken at these conditions unless its row says otherwise.
 | VCTL | VMID + 0.5 V (maximum gain) for bandwidth, noise and power |
 | SPEED | VDD through 1 kOhm (wide mode) |
 | EN | VDD through 1 kOhm (on) |
+| TRIM0 to TRIM5 | VSS through 1 kOhm (t = 0), except in the trim rows |
 | inputs | differential about VMID, 1 kOhm each side |
 | load | 1 pF from each output to VSS |
 
@@ -148,7 +150,39 @@ The gain law is straight at every corner, but its absolute level is not trimmed.
 | ff_cold | -3.28 dB | 7.41 dB | 17.73 dB | 21.0 dB |
 | ff_hot | -0.04 dB | 9.65 dB | 18.81 dB | 18.9 dB |
 
-The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. A gain-trim DAC and an AGC detector around the channel are planned to take up this spread. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.009 dB at each temperature).
+The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.009 dB at each temperature).
+
+## Gain trim
+
+trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.7 kOhm each) below RT, grouped into binary segments of 1 to 32 units. Each segment is bypassed by an NMOS switch whose width goes as the inverse of the segment's length, so every switch is the same share of its segment (about 1 %) and the weights stay binary. RT above the string was halved to 153 kOhm, so that RT and the string at t = 0 add up to the untrimmed RT and every row judged at t = 0 sees the same IE. The code t on TRIM5 to TRIM0 is two's complement. The string holds 31 - t units, so IE = VEXP/(RT + Rtrim(t)) and the gain rises with t, by about 0.09 dB a code at t = -32 and 0.25 dB at t = +31.
+
+A die is trimmed once, at 27 C, at its own process and supply: the code whose gain at mid control is nearest 8.0 dB over all 64 is found, and it is then held over temperature. The trim rows hold the search, the range, the steps and the law at the found code.
+
+| parameter | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| untrimmed gain at mid control, 27 C | | 6.39 dB | 3.60 dB | 3.60 dB | 8.71 dB | 8.71 dB |
+| found code t | | +11 | +26 | +26 | -6 | -6 |
+| gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | -0.01 dB | +0.06 dB | +0.06 dB | -0.05 dB | -0.05 dB |
+| the same, 20 mismatch samples, worst | within ±0.3 dB | | TRIMMS_SS | | | TRIMMS_FF |
+| gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | -0.01 dB | -1.17 dB | +1.11 dB | -1.36 dB | +0.89 dB |
+| range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.46 dB | -3.48 dB | -3.48 dB | -3.43 dB | -3.43 dB |
+| range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.60 dB | 5.67 dB | 5.67 dB | 5.52 dB | 5.52 dB |
+| smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.090 to 0.251 dB | 0.090 to 0.254 dB | 0.090 to 0.254 dB | 0.089 to 0.246 dB | 0.089 to 0.246 dB |
+| span at the found code | at least 14 dB | 17.79 dB | 17.18 dB | 15.32 dB | 21.09 dB | 18.92 dB |
+| law error at the found code | at most 1.0 dB | 0.33 dB | 0.26 dB | 0.20 dB | 0.54 dB | 0.46 dB |
+| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | THD_TT | THD_SSC | THD_SSH | THD_FFC | THD_FFH |
+
+ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The figures are nominal, extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench in CI; the sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C. With mismatch the carry step (t = -1 to 0, where every pin changes) reads CARRY_RANGE and the top step (t = +30 to +31) TOP_RANGE over the samples at ss_cold and ff_hot.
+
+A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. A gain that holds over temperature needs IL to follow VS/RT.
+
+Gain at mid control against the code at tt, 27 C (trim testbench, extracted core, nominal):
+
+| t | -32 | -24 | -16 | -8 | -1 | 0 | +8 | +16 | +24 | +30 | +31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain (dB) | 2.93 | 3.67 | 4.49 | 5.39 | 6.26 | 6.39 | 7.52 | 8.83 | 10.37 | 11.74 | 11.99 |
+
+The vi_tail loop keeps a phase margin of at least TRIM_PM over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
 
 ## Curves
 

@@ -206,3 +206,15 @@ The operating points from scratch still failed often. The modes testbench at ss_
 Cause: the clean-clone CI run of the channel with power-down spent 2145 s on the rows of signoff/lithe_gain.toml alone and was stopped in its faults after 52 minutes, against 21.4 minutes for the whole of the first signed-off channel's CI. A later clean-clone run, with the convergence fix above, spent 2283 s on those rows and 16,500 CPU-seconds in their testbenches. An operating point of the whole channel solved from scratch took about 2,450 Newton iterations at ss_cold (1,500 in the first channel), as many as some two hundred DC sweep points. The law testbench solved three of them a run (two sweeps and an AC check), the modes testbench ten, one for each AC run. In the faults, signoff ran each fault's corners two at a time, so the start-up fault ran its four starts at every corner one pair after another, and the M4 fault's chain took 2.3 minutes at tt.
 
 Fix: the law testbenches make one DC sweep from one step below the range, and the modes testbench one sweep in each mode and a single AC check, which moved there from the law runs. The chain's transient keeps 100 points a period (the span moved by 0.0006 dB at tt), the start-up testbench runs the dead states first and stops at the first start that misses, which cannot be exceeded, and every deck skips the direct Newton iteration from scratch. The M4 fault is caught by pexp_core's own span row, which reads -0.41 to 0.07 dB with the fault at every corner in seconds. The law figures did not move (span 17.403 dB and law error 0.3074 dB at ss_cold before and after, extracted core) and the mode step moved by under 0.001 dB against the AC runs. The next clean-clone run took 28 minutes (`make test` 1641 s): 1145 s for the rows of signoff/lithe_gain.toml (7,850 CPU-seconds), 284 s for its faults and 143 s for the review configuration. The clean-clone run of the final design took 28.6 minutes (`make test` 1680 s) with nothing else running.
+
+## Trim search fell back on operating points from scratch
+
+Cause: the first trim search stepped the pins through the 64 codes in Gray order in one DC sweep at 27 C. Two of its points at tt lost Newton convergence within 200 iterations, and ngspice solved them from scratch by gmin stepping, which cost about as much as the other 128 points together (7,628 Newton iterations, 28 s of analysis). Both were steps that raised the string's resistance by a quarter or more: the TRIM5 step from t = +16 to t = -16, and a TRIM4 step in the negative half. On copies of the testbench that swept parts of the index range, the same steps taken downward converged (`signoff sim signoff/lithe_gain.toml trim --corner tt`, extracted core). An itl2 of 1000 made it worse (29,347 iterations), half steps that held the changing pin at VDD/2 fell back four times, because the pin's inverter then sits in its high-gain region, and a sweep of the code in binary order, one unit of resistance a step, fell back at every carry where several pins change at once.
+
+Fix: the search makes two sweeps, from t = 0 up through the Gray indices 0 to 31 and from t = -32 down through the indices 63 to 32, so the pins of 16 and 32 units only ever lower the resistance. Each run now solves its two first points from scratch and no other (5,110 to 5,558 iterations and 18 to 20 s of analysis at tt, and at the ss and ff process and supply at 27 C).
+
+## Trim index read one code off
+
+Cause: the testbench's pin sources take the Gray bits of the swept index with floor(), and an index that reached 32 a rounding error below its integer read as 31. The sweep then measured t = +16 a second time in place of t = -16, and the smallest step read -1.57 dB (trim, tt).
+
+Fix: half a step is added to the index before the floor.
