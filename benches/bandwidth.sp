@@ -1,6 +1,6 @@
 lithe_gain bandwidth: -3 dB at maximum gain into 1 pF, both modes
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

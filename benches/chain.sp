@@ -1,6 +1,6 @@
 lithe_gain chain: whole channel in a transient at five control points
 .include $ROOT/benches/channel.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * SOURCES
 Vdd vdd 0 {vdd}

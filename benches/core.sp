@@ -19,7 +19,7 @@ Btail tail 0 v = v(vexp) + 0.7
 Vfold fold 0 0.3
 Xload fold vexp tail tail sg13_hv_pmos w=16u l=4u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

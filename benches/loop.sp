@@ -48,7 +48,7 @@ Xbuf vdd 0 gp gn outp outn nbias speed out_buf
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 lithe_gain offset: input-referred offset at mid gain, wide mode
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

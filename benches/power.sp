@@ -1,6 +1,6 @@
 lithe_gain power: supply power in wide mode at maximum gain
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

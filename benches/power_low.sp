@@ -1,6 +1,6 @@
 lithe_gain power_low: supply power in low-power mode at maximum and mid gain
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 lithe_gain powerdown: supply current with EN low, and with EN high and IBIAS absent
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/mirror.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param en_level=0
 
 Ven en_source 0 {en_level*vdd}

@@ -1,6 +1,6 @@
 lithe_gain settling: gain settling to 0.1 dB after full-range VCTL steps, wide mode
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 lithe_gain supply: supply to differential and common-mode output at 10 kHz, maximum gain, wide mode
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -40,7 +40,7 @@ XMtail1 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
 XMtail2 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
 XMtail3 tail_drain ntail 0 0 sg13_hv_nmos w=4u l=8u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 lithe_gain thd: 100 kHz at 100 mVpp differential output, mid gain, wide mode
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

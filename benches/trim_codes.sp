@@ -1,6 +1,6 @@
 lithe_gain trim_codes: gain at mid control at every code, at the corner's own temperature
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

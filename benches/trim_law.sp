@@ -1,6 +1,6 @@
 lithe_gain trim_law: code found at 27 C, then held at the corner's temperature
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

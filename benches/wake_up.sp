@@ -1,7 +1,7 @@
 lithe_gain wake_up: EN rising, and releases from the dead states, to the DC reference
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/mirror.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .param settled=0 dead_core=0 dead_copy=0 hold_until=10u
 .include $ROOT/benches/holds.inc
 

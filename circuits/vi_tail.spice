@@ -42,8 +42,8 @@ XCC null stage1 cap_cmim w=30u l=30u ; about 1.4 pF Miller capacitor, margin wit
 
 * FOLLOWER AND RT
 XMF PSRC gate rt VSS sg13_hv_nmos w=4u l=1u ; follower, drain on the PSRC diode
-* The trim string below RTB adds 31 units at t = 0, so RT is half its untrimmed 306 kOhm.
-XRT1 rt rt1 VSS rppd w=0.5u l=49u ; RT segment 1 of 6, 153 kOhm in all
+* The trim string below RTB adds 31 units at t = 0, so RT is half its untrimmed 299 kOhm.
+XRT1 rt rt1 VSS rppd w=0.5u l=49u ; RT segment 1 of 6, 150 kOhm in all
 XRT2 rt1 rt2 VSS rppd w=0.5u l=49u ; RT segment
 XRT3 rt2 rt3 VSS rppd w=0.5u l=49u ; RT segment
 XRT4 rt3 rt4 VSS rppd w=0.5u l=49u ; RT segment

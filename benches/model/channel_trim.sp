@@ -1,6 +1,6 @@
 model channel run at code +31: gain at five control points, wide mode
 .include $ROOT/benches/drive.inc
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -15,7 +15,7 @@ Xcore vdd 0 vexp ix 0 pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -29,7 +29,7 @@ Vsense feed rtb 0
 
 Xtrim vdd 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

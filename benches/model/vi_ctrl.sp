@@ -21,7 +21,7 @@ Vix ix 0 {vdd/2}
 Xctrl vdd 0 ibias vmid vctl en ip ix nbias enp enn vi_ctrl
 Ven en 0 {vdd}
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ XMread_p read_p read_p vdd vdd sg13_hv_pmos w=4u l=8u m=2 mm_ok=0
 Iread_n vdd read_n 1u
 XMread_n read_n read_n 0 0 sg13_hv_nmos w=4u l=8u mm_ok=0
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 buf_ac: bandwidth at maximum gain with the buffer legs never enabled
 
 .param ie=1.4u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 Vdd_fixture vdd 0 {vdd}

@@ -1,7 +1,7 @@
 cell_copy: diode-load current against IL at the top of the tail range
 
 .param ie=2.5u
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * SUPPLIES
 Vdd_fixture vdd 0 {vdd}

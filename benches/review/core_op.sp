@@ -24,7 +24,7 @@ Xprobe probe_drain probe_gate 0 0 sg13_hv_pmos w=1u l=10u
 Vprobe_drain probe_drain 0 -0.05
 Vprobe_gate probe_gate 0 0
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -43,7 +43,7 @@ Vid2 drain2 sink2 0
 XMrep1 sink1 gate1 source_rep source_rep sg13_hv_pmos w=4u l=2u
 XMrep2 sink2 gate2 source_rep source_rep sg13_hv_pmos w=4u l=2u
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ Xcore vdd_core 0 vexp ix enn pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -77,9 +77,9 @@ The locked corners tie slow devices to the low supply and the high-resistance pa
 
 ## Gain-law model
 
-model/gainlaw.py builds the channel's gain from the five blocks' own runs. x comes from vi_ctrl's law, n·RD·Ib·x + 2·n·UT·artanh(x) = VCTL - VMID - offset. pexp_core gives VEXP = VS·(1 + x - x0)/(1 - x + x0) + offset, where x0 is the core's own zero. vi_tail gives IE = (VEXP - offset)/RT and the tail copy IT. The gain cell's gain is IT/(2·IL) against IE, and the followers' gain is taken against their input level. Each law keeps its measured departure from its equation, so inside the swept ranges the model follows the block runs' own curves. The input noise is composed from the gain cell's input density and the buffer's output density.
+model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes from vi_ctrl's law, n·RD·Ib·x + 2·n·UT·artanh(x) = VCTL - VMID - offset. pexp_core gives VEXP = VS·(1 + x - x0)/(1 - x + x0) + offset, where x0 is the core's own zero. vi_tail gives IE = (VEXP - offset)/(RT + Rtrim(t)) and the tail copy IT, where trim_dac's own run gives Rtrim at every code and vi_tail's run, made at t = 0, gives RT + Rtrim(0). The gain cell's gain is IT/(2·IL) against IE, and the followers' gain is taken against their input level. Each law keeps its measured departure from its equation, so inside the swept ranges the model follows the block runs' own curves. The input noise is composed from the gain cell's input density and the buffer's output density.
 
-The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
+The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
 `make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). The mismatch record (`make spread`, 100 samples of seed 7, extracted core) was written again on the final design. Against it, the model's drawn law-error sigma is 0.023 dB against the channel's 0.020 dB at ss_hot, and 0.101 dB against 0.112 dB at ff_cold, where the means are 0.546 dB and 0.562 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB. On the channel's own 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.898 dB) and the low-power span at ss_hot (mean less 3 sigma 14.69 dB).
 
@@ -115,7 +115,7 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 |---|---|---|
 | vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
 | pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
-| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (153 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
+| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (150 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
 | trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, pin inverters and keepers, switch drivers |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
@@ -131,9 +131,9 @@ N-wells on different nets are kept at least 3.2 um apart. The kit's KLayout DRC 
 | block | area | wiring capacitance (Magic, C only) | least well spacing | sign-off alone |
 |---|---|---|---|---|
 | pexp_core | 19,523 um2 | 742 fF | 3.36 um | core_span, well_spacing, DRC, LVS |
-| vi_tail | 17,385 um2 | 661 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
+| vi_tail | 17,546 um2 | 619 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
 
-Of vi_tail's wiring capacitance, 162 fF is Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net of about 12.6 fF. No wiring crosses them.
+vi_tail's RT is six rppd segments of 49 um, half the untrimmed RT, with its lower end labelled RTB for the trim string. The wiring capacitance is the sum of the capacitors in signoff's extraction of the layout. Before the trim, 162 fF of vi_tail's 661 fF was Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net, with no wiring over them. trim_dac is not drawn yet and is simulated from its schematic with estimated wire loads.
 
 ![pexp_core](doc/pexp_core_layout.png) ![vi_tail](doc/vi_tail_layout.png)
 

@@ -154,7 +154,7 @@ The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_col
 
 ## Gain trim
 
-trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.7 kOhm each) below RT, grouped into binary segments of 1 to 32 units. Each segment is bypassed by an NMOS switch whose width goes as the inverse of the segment's length, so every switch is the same share of its segment (about 1 %) and the weights stay binary. RT above the string was halved to 153 kOhm, so that RT and the string at t = 0 add up to the untrimmed RT and every row judged at t = 0 sees the same IE. The code t on TRIM5 to TRIM0 is two's complement. The string holds 31 - t units, so IE = VEXP/(RT + Rtrim(t)) and the gain rises with t, by about 0.09 dB a code at t = -32 and 0.25 dB at t = +31.
+trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.8 kOhm each) below RT, grouped into binary segments of 1 to 32 units. Each segment is bypassed by an NMOS switch whose width goes as the inverse of the segment's length, so every switch is the same share of its segment (about 1 %) and the weights stay binary. RT above the string was halved to 150 kOhm, so that RT and the string at t = 0 add up to the untrimmed RT and every row judged at t = 0 sees the same IE. The code t on TRIM5 to TRIM0 is two's complement. The string holds 31 - t units, so IE = VEXP/(RT + Rtrim(t)) and the gain rises with t, by about 0.09 dB a code at t = -32 and 0.25 dB at t = +31.
 
 A die is trimmed once, at 27 C, at its own process and supply: the code whose gain at mid control is nearest 8.0 dB over all 64 is found, and it is then held over temperature. The trim rows hold the search, the range, the steps and the law at the found code.
 
@@ -207,7 +207,7 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 | block | area | wiring capacitance (Magic, C only) |
 |---|---|---|
 | pexp_core | 19,523 um2 | 742 fF |
-| vi_tail | 17,385 um2 | 661 fF |
+| vi_tail | 17,546 um2 | 619 fF |
 
 ![pexp_core](pexp_core_layout.png) ![vi_tail](vi_tail_layout.png)
 

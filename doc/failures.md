@@ -218,3 +218,9 @@ Fix: the search makes two sweeps, from t = 0 up through the Gray indices 0 to 31
 Cause: the testbench's pin sources take the Gray bits of the swept index with floor(), and an index that reached 32 a rounding error below its integer read as 31. The sweep then measured t = +16 a second time in place of t = -16, and the smallest step read -1.57 dB (trim, tt).
 
 Fix: half a step is added to the index before the floor.
+
+## CI past 30 minutes with the gain trim
+
+Cause: the first clean-clone run of `.ci/run` with the trim took 34.9 minutes on this machine's 8 cores and 216 CPU-minutes (user plus system), against 30 minutes and 180 CPU-minutes. The rows of signoff/lithe_gain.toml took 1578 s and the faults 328 s. The trim's search with its 40 mismatch samples, the trimmed laws and the model's run at t = +31 added about 35 CPU-minutes, and the long transients (startup, wake_up, powerdown) took 63 CPU-minutes, their cold corners 5 to 9 minutes a run with eight runs sharing the machine.
+
+Fix: every deck without a .noise analysis runs on ngspice's KLU solver, since the kit's noise models read wrong with KLU. Run alone at ss_cold, the law testbench took 10 s against 25 s with Sparse 1.3, and powerdown 92 s against 298 s, with the same figures to four digits (span 17.403 dB, law error 0.3074 against 0.3073 dB, off current 2.101 against 2.098 nA; `signoff sim signoff/lithe_gain.toml law powerdown --corner ss_cold`, extracted core). The trim search found the same codes and residuals at tt. With eight runs at once at ss_cold, startup took 143 s against 483 s and wake_up 109 s against 518 s in that CI run. The THD at the found code runs three periods after 10 us at 20 ns a step, which read within 0.1 dB of the thd testbench's 100 us at 10 ns at tt, ss_cold and ff_cold.
