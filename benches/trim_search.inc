@@ -68,7 +68,7 @@ let found_code = found_position - 32
 let found_index = trim_index_of_code[found_position]
 let residual_db = trim_gain[found_position] - 8.0
 
-* range and steps at 27 C
+* range and steps
 let range_low_db = trim_gain[0] - trim_gain[32]
 let range_high_db = trim_gain[63] - trim_gain[32]
 let steps = trim_gain[1,63] - trim_gain[0,62]

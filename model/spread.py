@@ -20,10 +20,8 @@ DRAWS = [
     ("law_low_power", "ff_cold", ["gain_span_low_power", "law_error_low_power"]),
 ]
 
-# bench and corners whose rows are two-sided, recorded by signoff's own verdicts alone
-VERDICT_DRAWS = [
-    ("trim", "ss_cold,ff_hot"),
-]
+# benches whose rows are two-sided, recorded by signoff's own verdicts alone, each row at its own corners
+VERDICT_DRAWS = ["trim"]
 
 
 class SpreadError(RuntimeError):
@@ -80,9 +78,10 @@ def summarise(values, limit):
 
 
 def simulate(bench, corner, samples, seed):
-    """Run one bench at one corner on a mismatch draw, and return its folder's values and log."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner,
-               "--samples", str(samples), "--seed", str(seed)]
+    """Run one bench at one corner, or at its rows' own corners, on a mismatch draw, and return its
+    folder's values and log."""
+    command = ["signoff", "sim", CONFIG, bench] + (["--corner", corner] if corner else [])
+    command += ["--samples", str(samples), "--seed", str(seed)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SpreadError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
@@ -125,12 +124,12 @@ def main(argv):
                          f"{mean:.3f} | {sigma:.3f} | {worst:.3f} | {misses} | {statistic} = {edge:.3f} |")
 
     trim_lines = []
-    for bench, corners in VERDICT_DRAWS:
-        _, kinds, verdicts = simulate(bench, corners, args.samples, args.seed)
+    for bench in VERDICT_DRAWS:
+        _, kinds, verdicts = simulate(bench, None, args.samples, args.seed)
         netlists |= kinds
         if not verdicts:
-            raise SpreadError(f"{bench} at {corners} printed no verdict")
-        trim_lines += [f"- {bench} at {corners}: {line[4:]}" for line in verdicts]
+            raise SpreadError(f"{bench} printed no verdict")
+        trim_lines += [f"- {bench}: {line[4:]}" for line in verdicts]
 
     drawn = drawn_cells(CONFIG)
     if drawn:
@@ -155,8 +154,9 @@ def main(argv):
         "",
         *verdict_lines,
         "",
-        "The trim rows are two-sided, and signoff's verdicts on the same draw stand for them. The search "
-        "runs at 27 C at the process and supply of ss_cold and ff_hot, as in the channel's trim rows:",
+        "The trim rows are two-sided, and signoff's verdicts on the same draw stand for them, each row at its "
+        "own corners. The sampled rows search at 27 C at the process and supply of ss_cold and ff_hot, as in CI, "
+        "and the rows of every code run nominal at tt:",
         "",
         *trim_lines,
         "",

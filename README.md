@@ -21,41 +21,52 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with power-down as it stands, which ran `signoff run` on every configuration in signoff/ and passed in 28.6 minutes (`make test` 1680 s, nothing else running). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other three blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the gain trim, which ran `signoff run` on every configuration in signoff/ and passed in 25.4 minutes and 150.6 CPU-minutes, user plus system (`make test` 1475 s, nothing else running). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
-| gain_span, 20 samples a corner | at least 14 dB | 14.98 dB wide, 14.87 dB low-power, ss_hot sample 18 | met |
-| gain_span, mean less 3 sigma | at least 14 dB | 14.45 dB wide, 14.39 dB low-power, ss_hot | met |
-| law_error, 20 samples a corner | at most 1.0 dB | 0.77 dB wide, 0.74 dB low-power, ff_cold sample 2 | met |
-| law_error, mean plus 3 sigma | at most 1.0 dB | 0.88 dB wide, 0.82 dB low-power, ff_cold | met |
+| gain_span, 20 samples a corner | at least 14 dB | 14.94 dB wide, 15.13 dB low-power, ss_hot sample 18 | met |
+| gain_span, mean less 3 sigma | at least 14 dB | 14.43 dB wide, 14.55 dB low-power, ss_hot | met |
+| law_error, 20 samples a corner | at most 1.0 dB | 0.77 dB wide, 0.75 dB low-power, ff_cold sample 2 | met |
+| law_error, mean plus 3 sigma | at most 1.0 dB | 0.87 dB wide, 0.82 dB low-power, ff_cold | met |
 | bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
 | bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
 | noise | at most 100 uVrms | 32.8 uVrms, ss_hot | met |
-| power (tt only) | at most 170 uW | 89.3 uW | met |
-| ota_stability | at least 60 deg | 66.8 deg, ff_hot | met |
+| power (tt only) | at most 170 uW | 89.2 uW | met |
+| ota_stability | at least 60 deg | 66.7 deg, ff_hot | met |
 | startup, also from the dead core and the dead NTAIL copy | at most 100 us | 27.0 us, ff_hot | met |
 | function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.56 dB at ss_hot | met |
 | model_agreement | at most 0.4 dB | 0.010 dB, ss_cold | met |
-| off_current, EN low | at most 100 nA | 5.0 nA, tt | met |
+| trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.009 dB, ss_cold | met |
+| off_current, EN low | at most 100 nA | 5.2 nA, tt | met |
 | bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.1 uA, ff_cold | missed, open in the pending list |
 | wake_up, from power-down and from both dead states | at most 50 us | 15.5 us, ff_hot | met |
+| trim_residual, 27 C, nominal | within ±0.3 dB | +0.06 dB, ss process at 3.0 V | met |
+| trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.10 to +0.10 dB, 3 sigma -0.15 to +0.22 dB | met |
+| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.36 dB, ff_cold | met nominal; with mismatch 2 of 20 samples at ff_cold fall below -1.5 dB (doc/failures.md, open) |
+| trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.43 dB and +5.52 dB, ff process at 3.6 V | met |
+| trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.254 dB | met |
+| trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.120 to 0.142 dB and 0.236 to 0.266 dB, 3 sigma 0.114 and 0.271 dB | met |
+| trim_stability, t = -32 at the lowest IE and t = +31 at the highest | at least 60 deg | 67.3 deg, ff_hot | met |
+| trim_span, trim_law_error at the found code | at least 14 dB, at most 1.0 dB | 15.32 dB at ss_hot, 0.54 dB at ff_cold | met |
+| trim_thd at the found code (stretch) | at most -40 dB | -41.1 dB, ff_cold | met |
 | mode_step (stretch) | at most 0.5 dB | 0.22 dB, ff_cold | met |
 | thd (stretch) | at most -40 dB | -29.0 dB, ss_cold | missed |
 | supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 44.4 to 110.5 uW over the corners | recorded |
-| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.2 to 57.1 uW | recorded |
+| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.3 to 57.1 uW | recorded |
 | VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
-| VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.6 fF | recorded |
+| VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.5 fF | recorded |
 
-The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+The trim found t = +11 at tt, +26 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.39, 3.60 and 8.71 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
 
 The planted faults were all caught in that run, and the start-up fault also on the schematic:
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
 | buffer_legs_from_inverter | out_buf's leg switches driven from the first speed inverter, so wide mode runs at low-power current | bandwidth_wide | 0.72 to 1.08 MHz |
-| self_biased_cascode | vi_tail's NTAIL copy cascode fed from NTAIL again | startup | no start (1e6) at every corner, extracted in CI and on the schematic (`make startup-schematic`, SIGNOFF PASS) |
+| self_biased_cascode | vi_tail's NTAIL copy cascode fed from NTAIL again | startup | no start (1e6) at every corner, extracted in CI and on the schematic (`make startup-schematic`, run before the trim, SIGNOFF PASS) |
 | converter_switch_missing | pexp_core's converter tied to VDD | off_current | 3.3 to 12.6 uA |
+| trim_bits_swapped | TRIM0 and TRIM1 swapped where the channel connects trim_dac | trim_step, every code at tt | -0.24 dB |
 | ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement | 15.7 to 21.2 dB |
 | m4_diode_on_m3 | M4's diode drawn on M3 in pexp_core | core_span of pexp_core alone | -0.41 to 0.07 dB at every corner |
 | gate_straps | crossed gate straps in the M1/M2 array of the pexp_core layout | LVS of pexp_core | mismatch |
@@ -81,7 +92,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-`make model-spread` was run again on this design after each block deck of a mismatch sample got its own seed (doc/model_spread.md, 40 block samples at ss_hot and ff_cold, 10,000 drawn channels, extracted core). The mismatch record (`make spread`, 100 samples of seed 7, extracted core) was written again on the final design. Against it, the model's drawn law-error sigma is 0.023 dB against the channel's 0.020 dB at ss_hot, and 0.101 dB against 0.112 dB at ff_cold, where the means are 0.546 dB and 0.562 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.010 dB. On the channel's own 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.898 dB) and the low-power span at ss_hot (mean less 3 sigma 14.69 dB).
+`make model-spread` and `make spread` were run again on the channel with the trim, at t = 0 (doc/model_spread.md, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; doc/mismatch.md, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.020 dB at ss_hot, and 0.100 dB against 0.112 dB at ff_cold, where the means are 0.545 dB and 0.561 dB. One of the 10,000 drawn channels at ff_cold exceeds 1.0 dB, at 1.013 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.897 dB) and the low-power span at ss_hot (mean less 3 sigma 14.73 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.22 dB, the carry step at least 0.117 dB and the top step at most 0.265 dB.
 
 ## Ports
 
@@ -148,7 +159,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
 | `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make review` | `signoff run` on the design review's block rows alone |
-| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, recorded in doc/mismatch.md (about 25 minutes beside make characterise) |
+| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, and the trim's sampled rows on the same draw, recorded in doc/mismatch.md (about 27 minutes on 8 cores with another run beside it) |
 | `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
@@ -158,7 +169,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make trim-codes` | `signoff run signoff/extra/trim_codes.toml`, the gain at mid control at all 64 trim codes at each corner's own temperature, recorded with the run's rows, misses too, in doc/trim_codes.md |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
-The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
+The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. Every deck without a .noise analysis sets ngspice's KLU solver, which runs the channel's decks two to three times faster than Sparse 1.3 with the same figures to four digits (doc/failures.md, "CI past 30 minutes with the gain trim"). The decks with a .noise analysis keep Sparse 1.3, because .noise reads wrong with KLU. The trim testbenches step the TRIM pins through the 64 codes in Gray order in two DC sweeps, one for each half of the code, so that each code starts from the last code's operating point. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
 
 ## Sign-off
 
@@ -181,7 +192,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
-That run spent 1179 s on the rows of signoff/lithe_gain.toml, 292 s on its faults, about 140 s on the review configuration and under a minute on each drawn block. The first signed-off channel's took 21.4 minutes. An operating point of the whole channel solved from scratch is the largest single cost, so the law and modes testbenches carry each operating point through one DC sweep (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 974 s on the rows of signoff/lithe_gain.toml, 405 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # lithe-gain datasheet
 
-lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 89 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only.
+lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 89 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only. A six-bit gain trim, set once at test, puts the gain at mid control within 0.3 dB of 8.0 dB at 27 C.
 
 The gain law comes from a MOS pseudo-exponential function generator (W. Liu and S.-I. Liu, "CMOS exponential function generator", Electronics Letters, 2003). A degenerated NMOS pair turns VCTL - VMID into the currents Ib + Iin and Ib - Iin, with x = Iin/Ib. Two triode NMOS devices, with their drain voltages held equal and one gate driven by a PMOS square-law converter, return VEXP = VS·(1 + x)/(1 - x), which stays close to VS·exp(2x) for |x| up to about 0.5. An OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE set the tail of a weak-inversion NMOS pair and the current sources beside its diode loads, so the pair's gain is a ratio of currents, IT/(2·IL), and follows VEXP. Source followers drive the outputs.
 
@@ -70,10 +70,10 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with power-down, which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim, which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
-| spread | `make spread`: the law testbenches on 100 mismatch samples of seed 7, recorded in the mismatch record |
+| spread | `make spread`: the law testbenches and the trim's sampled rows on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
 | drift | `make drift`: `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures, typical process, 3.3 V |
 
@@ -81,36 +81,37 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 
 | parameter | limit | typical | worst | where | source | run |
 |---|---|---|---|---|---|---|
-| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.98 dB | ss_hot, sample 18 | extracted | CI |
-| gain span, mean less 3 sigma | at least 14 dB | | 14.45 dB | ss_hot | extracted | CI |
+| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.94 dB | ss_hot, sample 18 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | | 14.43 dB | ss_hot | extracted | CI |
 | law error from the best line, wide mode, before trim | at most 1.0 dB | 0.33 dB (mean) | 0.77 dB | ff_cold, sample 2 | extracted | CI |
-| law error, mean plus 3 sigma | at most 1.0 dB | | 0.88 dB | ff_cold | extracted | CI |
-| gain span, low-power mode | at least 14 dB | 18.08 dB (mean) | 14.87 dB | ss_hot, sample 18 | extracted | CI |
-| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.39 dB | ss_hot | extracted | CI |
-| law error, low-power mode | at most 1.0 dB | 0.32 dB (mean) | 0.74 dB | ff_cold, sample 2 | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | | 0.87 dB | ff_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 18.11 dB (mean) | 15.13 dB | ss_hot, sample 18 | extracted | CI |
+| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.55 dB | ss_hot | extracted | CI |
+| law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.75 dB | ff_cold, sample 2 | extracted | CI |
 | law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.82 dB | ff_cold | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 700 kHz | 586 kHz | ss_hot | extracted | CI |
 | input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 32.8 uVrms | ss_hot | extracted | CI |
-| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 89.3 uW | typical only | tt | extracted | CI |
+| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 89.2 uW | typical only | tt | extracted | CI |
 | supply power, low-power mode, maximum gain | none | 67.8 uW | 110.5 uW | ff_cold | extracted | CI |
 | supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | ff_cold | extracted | CI |
-| phase margin of the vi_tail loop | at least 60 deg | 75.0 deg | 66.8 deg | ff_hot | extracted | CI |
+| phase margin of the vi_tail loop | at least 60 deg | 74.9 deg | 66.7 deg | ff_hot | extracted | CI |
 | start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 27.0 us | ff_hot | extracted | CI |
 | start-up, every block from its schematic | at most 100 us | 21.3 us | 25.1 us | ff_hot | schematic | startup-schematic |
 | channel span in a 100 kHz transient, five control points | at least 14 dB | 17.90 dB | 15.56 dB | ss_hot | extracted | CI |
-| supply current with EN low | at most 100 nA | 5.0 nA | 5.0 nA | tt | extracted | CI |
-| supply current with EN high and IBIAS absent | at most 100 nA | 45.1 uA | 60.1 uA, missed | ff_cold | extracted | CI |
+| supply current with EN low | at most 100 nA | 5.2 nA | 5.2 nA | tt | extracted | CI |
+| supply current with EN high and IBIAS absent | at most 100 nA | 45.0 uA | 60.1 uA, missed | ff_cold | extracted | CI |
 | wake-up from EN rising and from both dead states | at most 50 us | 13.9 us | 15.5 us | ff_hot | extracted | CI |
 | gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.22 dB | ff_cold | extracted | CI |
 | THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.8 dB | -29.0 dB, missed | ss_cold | extracted | CI |
 | VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
 | VCTL input capacitance at mid control | none | 152.6 fF | 153.6 fF | over the corners | extracted | CI |
 | model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.007 dB | 0.010 dB | ss_cold | model against extracted | CI |
+| model's prediction of the channel's gain with the code moved to t = +31 and only Rtrim moved in the model | at most 0.4 dB | 0.004 dB | 0.009 dB | ss_cold | model against extracted | CI |
 | law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
-| gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.93 dB | ss_hot | model | model-spread |
+| gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.86 dB | ss_hot | model | model-spread |
 
-The stretch row for THD is missed at ss_cold only. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot; the span is unchanged.
+The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. At the code found by the trim it is met at every corner (section Gain trim). The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot; the span is unchanged.
 
 ### Power-down
 
@@ -140,7 +141,7 @@ A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to
 
 ## Gain over corners
 
-The gain law is straight at every corner, but its absolute level is not trimmed. The table gives the nominal gain at the ends and the middle of the control range (plots run, extracted, no mismatch).
+The gain law is straight at every corner, but its absolute level at t = 0 moves. The table gives the nominal gain at the ends and the middle of the control range (plots run, extracted, no mismatch, made before the trim). The trim-code record reads the same gain at mid control at t = 0 within 0.02 dB at every corner (6.39, 2.33, 4.68, 7.40 and 9.64 dB).
 
 | corner | VCTL = VMID - 0.5 V | VCTL = VMID | VCTL = VMID + 0.5 V | span |
 |---|---|---|---|---|
@@ -150,7 +151,7 @@ The gain law is straight at every corner, but its absolute level is not trimmed.
 | ff_cold | -3.28 dB | 7.41 dB | 17.73 dB | 21.0 dB |
 | ff_hot | -0.04 dB | 9.65 dB | 18.81 dB | 18.9 dB |
 
-The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run, model, agreeing with the channel within 0.009 dB at each temperature).
+The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run on the channel with the trim at t = 0, model, agreeing with the channel within 0.010 dB at each temperature).
 
 ## Gain trim
 
@@ -163,18 +164,18 @@ A die is trimmed once, at 27 C, at its own process and supply: the code whose ga
 | untrimmed gain at mid control, 27 C | | 6.39 dB | 3.60 dB | 3.60 dB | 8.71 dB | 8.71 dB |
 | found code t | | +11 | +26 | +26 | -6 | -6 |
 | gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | -0.01 dB | +0.06 dB | +0.06 dB | -0.05 dB | -0.05 dB |
-| the same, 20 mismatch samples, worst | within ±0.3 dB | | TRIMMS_SS | | | TRIMMS_FF |
+| the same over 20 mismatch samples | within ±0.3 dB | | -0.10 to +0.10 dB | | | -0.05 to +0.05 dB |
 | gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | -0.01 dB | -1.17 dB | +1.11 dB | -1.36 dB | +0.89 dB |
 | range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.46 dB | -3.48 dB | -3.48 dB | -3.43 dB | -3.43 dB |
 | range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.60 dB | 5.67 dB | 5.67 dB | 5.52 dB | 5.52 dB |
 | smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.090 to 0.251 dB | 0.090 to 0.254 dB | 0.090 to 0.254 dB | 0.089 to 0.246 dB | 0.089 to 0.246 dB |
 | span at the found code | at least 14 dB | 17.79 dB | 17.18 dB | 15.32 dB | 21.09 dB | 18.92 dB |
 | law error at the found code | at most 1.0 dB | 0.33 dB | 0.26 dB | 0.20 dB | 0.54 dB | 0.46 dB |
-| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | THD_TT | THD_SSC | THD_SSH | THD_FFC | THD_FFH |
+| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | -58.7 dB | -42.6 dB | -57.6 dB | -41.1 dB | -60.0 dB |
 
-ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The figures are nominal, extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench in CI; the sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C. With mismatch the carry step (t = -1 to 0, where every pin changes) reads CARRY_RANGE and the top step (t = +30 to +31) TOP_RANGE over the samples at ss_cold and ff_hot.
+ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The figures are nominal, extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench in CI; the sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C. With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.120 to 0.142 dB (mean less 3 sigma 0.114 dB) and the top step (t = +30 to +31) 0.236 to 0.266 dB (mean plus 3 sigma 0.271 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.15 and +0.22 dB.
 
-A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. A gain that holds over temperature needs IL to follow VS/RT.
+A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. With mismatch the held figure spreads further: on CI's 20 samples at ff_cold its mean is -1.33 dB and its sigma 0.10 dB, and two samples fall below -1.5 dB (-1.51 and -1.53 dB), so the ±1.5 dB held window is met by the nominal channel only (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
 
 Gain at mid control against the code at tt, 27 C (trim testbench, extracted core, nominal):
 
@@ -182,7 +183,7 @@ Gain at mid control against the code at tt, 27 C (trim testbench, extracted core
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | gain (dB) | 2.93 | 3.67 | 4.49 | 5.39 | 6.26 | 6.39 | 7.52 | 8.83 | 10.37 | 11.74 | 11.99 |
 
-The vi_tail loop keeps a phase margin of at least TRIM_PM over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
+The vi_tail loop keeps a phase margin of at least 67.3 deg (ff_hot) over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
 
 ## Curves
 
@@ -215,5 +216,5 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
 - The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
-- The absolute gain is not trimmed. M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
-- The crossed-corner run was made on the first signed-off channel and was not run again on this one. The mismatch record (spread run) was made again on the channel with power-down.
+- The absolute gain at t = 0 moves over the corners as the section on gain over corners gives, and a trim made once at 27 C leaves its drift over temperature (section Gain trim). M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
+- The crossed-corner run was made on the first signed-off channel and was not run again on this one, nor were the characterisation run and the plots run on the channel with the trim. The mismatch record (spread run), the model's spread and the drift run were made again on the channel with the trim.

@@ -223,4 +223,10 @@ Fix: half a step is added to the index before the floor.
 
 Cause: the first clean-clone run of `.ci/run` with the trim took 34.9 minutes on this machine's 8 cores and 216 CPU-minutes (user plus system), against 30 minutes and 180 CPU-minutes. The rows of signoff/lithe_gain.toml took 1578 s and the faults 328 s. The trim's search with its 40 mismatch samples, the trimmed laws and the model's run at t = +31 added about 35 CPU-minutes, and the long transients (startup, wake_up, powerdown) took 63 CPU-minutes, their cold corners 5 to 9 minutes a run with eight runs sharing the machine.
 
-Fix: every deck without a .noise analysis runs on ngspice's KLU solver, since the kit's noise models read wrong with KLU. Run alone at ss_cold, the law testbench took 10 s against 25 s with Sparse 1.3, and powerdown 92 s against 298 s, with the same figures to four digits (span 17.403 dB, law error 0.3074 against 0.3073 dB, off current 2.101 against 2.098 nA; `signoff sim signoff/lithe_gain.toml law powerdown --corner ss_cold`, extracted core). The trim search found the same codes and residuals at tt. With eight runs at once at ss_cold, startup took 143 s against 483 s and wake_up 109 s against 518 s in that CI run. The THD at the found code runs three periods after 10 us at 20 ns a step, which read within 0.1 dB of the thd testbench's 100 us at 10 ns at tt, ss_cold and ff_cold.
+Fix: every deck without a .noise analysis runs on ngspice's KLU solver. The decks with one keep Sparse 1.3, because .noise reads wrong with KLU. Run alone at ss_cold, the law testbench took 10 s against 25 s with Sparse 1.3, and powerdown 92 s against 298 s, with the same figures to four digits (span 17.403 dB, law error 0.3074 against 0.3073 dB, off current 2.101 against 2.098 nA; `signoff sim signoff/lithe_gain.toml law powerdown --corner ss_cold`, extracted core). The trim search found the same codes and residuals at tt. With eight runs at once at ss_cold, startup took 143 s against 483 s and wake_up 109 s against 518 s in that CI run. The THD at the found code runs three periods after 10 us at 20 ns a step, which read within 0.1 dB of the thd testbench's 100 us at 10 ns at tt, ss_cold and ff_cold. The next clean-clone run took 25.4 minutes and 150.6 CPU-minutes, with 974 s for the rows of signoff/lithe_gain.toml and 405 s for its faults.
+
+## Held-code gain at ff_cold misses with mismatch (open)
+
+Cause: the code found at 27 C, held at -40 C, leaves the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure has a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma is -1.62 dB. At ss_cold the mean is -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`signoff sim` of a copy of the channel configuration whose held row has 20 samples at ff_cold and ss_cold, extracted core). The samples whose gain at t = 0 is lowest need the highest codes and drift the most. The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it.
+
+Fix: none yet. The channel's row trim_held is nominal and met at every corner. The plan's next step for a gain that holds over temperature, IL following VS/RT, would take the drift itself away. No attempt at it was made here.
