@@ -9,7 +9,7 @@ CORNER ?= tt
 DRAWN := pexp_core vi_tail
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise startup-schematic trim-codes clean
+.PHONY: all law bench test pytest signoff layout review spread contributors crossed plots model-spread drift characterise startup-schematic trim-codes trim-held clean
 
 all: law
 
@@ -69,6 +69,10 @@ drift:
 # gain at mid control at every trim code, at the five corners, recorded in doc/trim_codes.md
 trim-codes: $(GDS)
 	$(PYTHON) model/trimcodes.py doc/trim_codes.md
+
+# held-code gain on 20 mismatch samples at the cold corners, outside CI
+trim-held: $(GDS)
+	$(SIGNOFF) run signoff/extra/trim_held.toml
 
 # start-up row and its planted fault on the schematic of every block, outside CI
 startup-schematic:

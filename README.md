@@ -43,7 +43,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | wake_up, from power-down and from both dead states | at most 50 us | 15.5 us, ff_hot | met |
 | trim_residual, 27 C, nominal | within ±0.3 dB | +0.06 dB, ss process at 3.0 V | met |
 | trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.10 to +0.10 dB, 3 sigma -0.15 to +0.22 dB | met |
-| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.36 dB, ff_cold | met nominal; with mismatch 2 of 20 samples at ff_cold fall below -1.5 dB (doc/failures.md, open) |
+| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.36 dB, ff_cold | met nominal; with mismatch 2 of 20 samples at ff_cold fall below -1.5 dB (`make trim-held`, open in the pending list) |
 | trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.43 dB and +5.52 dB, ff process at 3.6 V | met |
 | trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.254 dB | met |
 | trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.120 to 0.142 dB and 0.236 to 0.266 dB, 3 sigma 0.114 and 0.271 dB | met |
@@ -167,6 +167,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 | `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
 | `make trim-codes` | `signoff run signoff/extra/trim_codes.toml`, the gain at mid control at all 64 trim codes at each corner's own temperature, recorded with the run's rows, misses too, in doc/trim_codes.md |
+| `make trim-held` | `signoff run signoff/extra/trim_held.toml`, the held-code gain on CI's 20 mismatch samples at ss_cold and ff_cold; its rows are open in the pending list |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. Every deck without a .noise analysis sets ngspice's KLU solver, which runs the channel's decks two to three times faster than Sparse 1.3 with the same figures to four digits (doc/failures.md, "CI past 30 minutes with the gain trim"). The decks with a .noise analysis keep Sparse 1.3, because .noise reads wrong with KLU. The trim testbenches step the TRIM pins through the 64 codes in Gray order in two DC sweeps, one for each half of the code, so that each code starts from the last code's operating point. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
@@ -186,11 +187,12 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
 | signoff/extra/schematic_startup.toml | models | the start-up row and its planted fault on the schematic of every block, run by `make startup-schematic` and not by CI |
 | signoff/extra/trim_codes.toml | models | the gain at every trim code at the five corners, with the steps and the range at each corner's temperature, run by `make trim-codes` and not by CI |
+| signoff/extra/trim_held.toml | models | the held-code gain with mismatch at the cold corners, run by `make trim-held` and not by CI |
 | signoff/extra/characterisation.toml | models | the integrator's figures with mismatch samples or long transients, run by `make characterise` and not by CI |
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
 
-signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
+signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Two rows are those of `make trim-held`, the held-code gain with mismatch at ff_cold, unmet with no attempt yet (doc/failures.md, "Held-code gain at ff_cold misses with mismatch"). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
 That run spent 974 s on the rows of signoff/lithe_gain.toml, 405 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 

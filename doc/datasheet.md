@@ -175,7 +175,7 @@ A die is trimmed once, at 27 C, at its own process and supply: the code whose ga
 
 ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The figures are nominal, extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench in CI; the sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C. With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.120 to 0.142 dB (mean less 3 sigma 0.114 dB) and the top step (t = +30 to +31) 0.236 to 0.266 dB (mean plus 3 sigma 0.271 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.15 and +0.22 dB.
 
-A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. With mismatch the held figure spreads further: on CI's 20 samples at ff_cold its mean is -1.33 dB and its sigma 0.10 dB, and two samples fall below -1.5 dB (-1.51 and -1.53 dB), so the ±1.5 dB held window is met by the nominal channel only (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
+A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. With mismatch the held figure spreads further: on CI's 20 samples at ff_cold (`make trim-held`) its mean is -1.33 dB and its sigma 0.10 dB, and two samples fall below -1.5 dB (-1.51 and -1.53 dB), so the ±1.5 dB held window is met by the nominal channel only (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
 
 Gain at mid control against the code at tt, 27 C (trim testbench, extracted core, nominal):
 

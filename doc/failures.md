@@ -227,6 +227,6 @@ Fix: every deck without a .noise analysis runs on ngspice's KLU solver. The deck
 
 ## Held-code gain at ff_cold misses with mismatch (open)
 
-Cause: the code found at 27 C, held at -40 C, leaves the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure has a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma is -1.62 dB. At ss_cold the mean is -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`signoff sim` of a copy of the channel configuration whose held row has 20 samples at ff_cold and ss_cold, extracted core). The samples whose gain at t = 0 is lowest need the highest codes and drift the most. The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it.
+Cause: the code found at 27 C, held at -40 C, leaves the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure has a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma is -1.62 dB. At ss_cold the mean is -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`make trim-held`, which runs signoff/extra/trim_held.toml, extracted core). The samples whose gain at t = 0 is lowest need the highest codes and drift the most. The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it.
 
-Fix: none yet. The channel's row trim_held is nominal and met at every corner. The plan's next step for a gain that holds over temperature, IL following VS/RT, would take the drift itself away. No attempt at it was made here.
+Fix: none yet. The channel's row trim_held is nominal and met at every corner, and the sampled rows of signoff/extra/trim_held.toml stand in the pending list. The plan's next step for a gain that holds over temperature, IL following VS/RT, would take the drift itself away. No attempt at it was made here.
