@@ -42,7 +42,7 @@ build/gds/%.gds: layout/%.py layout/pcells.py
 review:
 	$(SIGNOFF) run signoff/lithe_gain_review.toml
 
-# law figures on a wide mismatch draw, recorded in doc/mismatch.md
+# law, trim and held-code figures on a wide mismatch draw, recorded in doc/mismatch.md
 spread:
 	$(PYTHON) model/spread.py --samples 100 --seed 7 doc/mismatch.md
 
@@ -70,7 +70,7 @@ drift:
 trim-codes: $(GDS)
 	$(PYTHON) model/trimcodes.py doc/trim_codes.md
 
-# held-code gain on 20 mismatch samples at the cold corners, outside CI
+# held-code gain on 20 mismatch samples at the cold and hot corners, outside CI
 trim-held: $(GDS)
 	$(SIGNOFF) run signoff/extra/trim_held.toml
 

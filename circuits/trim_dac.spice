@@ -38,10 +38,10 @@ XMdrvn4 on4 trim_n4 VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * STRING
 * Bit k is 2^k unit segments in series, from RTB down to VSS, the largest bits lowest, so the
-* switches with the highest on-resistance see the lowest source voltage. Rtrim = (31 - t) units.
-* A unit of 1u x 18.3u is about 4.8 kOhm, so RT and the string at t = 0 add up to the untrimmed
-* RT (299.6 kOhm fitted at tt by the model testbench, against 299.4 kOhm for the untrimmed RT
-* alone), and the rows judged at t = 0 see the same IE.
+* switches with the highest on-resistance see the lowest source voltage. Rtrim = (31 - t) units
+* and the foot. A unit of 1u x 18.3u is about 4.8 kOhm, so RT, the foot and the string at t = 0
+* add up to the untrimmed RT of 299.4 kOhm at tt, and the rows judged at t = 0 see the same IE
+* at 27 C.
 XR0_0 RTB bit0_low VSS rppd w=1u l=18.3u ; unit segment, 1 um wide for 1 % of width mismatch
 XR1_0 bit0_low bit1_1 VSS rppd w=1u l=18.3u
 XR1_1 bit1_1 bit1_low VSS rppd w=1u l=18.3u
@@ -104,7 +104,15 @@ XR5_27 bit5_27 bit5_28 VSS rppd w=1u l=18.3u
 XR5_28 bit5_28 bit5_29 VSS rppd w=1u l=18.3u
 XR5_29 bit5_29 bit5_30 VSS rppd w=1u l=18.3u
 XR5_30 bit5_30 bit5_31 VSS rppd w=1u l=18.3u
-XR5_31 bit5_31 VSS VSS rppd w=1u l=18.3u
+XR5_31 bit5_31 foot VSS rppd w=1u l=18.3u
+
+* FOOT
+* An NMOS in triode with its gate at VDD closes the string, always on. Its resistance follows
+* the channel's mobility, so IE rises at -40 C and falls at 85 C against the gain's own drift,
+* which a code found once at 27 C cannot follow: the held code moves 0.4 to 0.7 dB nearer 8.0 dB
+* at the cold and hot corners (trim_law, schematic). Its spread over process and supply is a
+* constant in dB that the search absorbs.
+XMfoot foot VDD VSS VSS sg13_hv_nmos w=1u l=13u ; about 45 kOhm at tt, 27 C (15 % of RT and the string at t = 0), -27 % at -40 C, +26 % at 85 C; its drop at the highest IE, about 0.1 V against 2.6 V of overdrive, moves it by under 2 %
 
 * BYPASS SWITCHES
 * Each switch's width goes as 1/2^k, so its on-resistance is the same share of its segment
@@ -114,7 +122,7 @@ XMsw1 bit0_low on1 bit1_low VSS sg13_hv_nmos w=16u l=0.45u
 XMsw2 bit1_low on2 bit2_low VSS sg13_hv_nmos w=8u l=0.45u
 XMsw3 bit2_low on3 bit3_low VSS sg13_hv_nmos w=4u l=0.45u
 XMsw4 bit3_low on4 bit4_low VSS sg13_hv_nmos w=2u l=0.45u
-XMsw5 bit4_low trim_n5 VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMsw5 bit4_low trim_n5 foot VSS sg13_hv_nmos w=1u l=0.45u
 
 * WIRE LOADS
 Cw_RTB RTB VSS 5f ; estimated wire load
@@ -123,4 +131,5 @@ Cw_bit1_low bit1_low VSS 5f ; estimated wire load
 Cw_bit2_low bit2_low VSS 5f ; estimated wire load
 Cw_bit3_low bit3_low VSS 5f ; estimated wire load
 Cw_bit4_low bit4_low VSS 5f ; estimated wire load
+Cw_foot foot VSS 5f ; estimated wire load
 .ends trim_dac

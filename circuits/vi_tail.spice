@@ -42,13 +42,14 @@ XCC null stage1 cap_cmim w=30u l=30u ; about 1.4 pF Miller capacitor, margin wit
 
 * FOLLOWER AND RT
 XMF PSRC gate rt VSS sg13_hv_nmos w=4u l=1u ; follower, drain on the PSRC diode
-* The trim string below RTB adds 31 units at t = 0, so RT is half its untrimmed 299 kOhm.
-XRT1 rt rt1 VSS rppd w=0.5u l=49u ; RT segment 1 of 6, 150 kOhm in all
-XRT2 rt1 rt2 VSS rppd w=0.5u l=49u ; RT segment
-XRT3 rt2 rt3 VSS rppd w=0.5u l=49u ; RT segment
-XRT4 rt3 rt4 VSS rppd w=0.5u l=49u ; RT segment
-XRT5 rt4 rt5 VSS rppd w=0.5u l=49u ; RT segment
-XRT6 rt5 RTB VSS rppd w=0.5u l=49u ; RT segment, lower end to the trim string
+* The trim string below RTB adds 31 units and its foot about 45 kOhm at t = 0, so RT is 105 kOhm
+* of the untrimmed 299 kOhm.
+XRT1 rt rt1 VSS rppd w=0.5u l=34.2u ; RT segment 1 of 6, 105 kOhm in all
+XRT2 rt1 rt2 VSS rppd w=0.5u l=34.2u ; RT segment
+XRT3 rt2 rt3 VSS rppd w=0.5u l=34.2u ; RT segment
+XRT4 rt3 rt4 VSS rppd w=0.5u l=34.2u ; RT segment
+XRT5 rt4 rt5 VSS rppd w=0.5u l=34.2u ; RT segment
+XRT6 rt5 RTB VSS rppd w=0.5u l=34.2u ; RT segment, lower end to the trim string
 
 * IE DIODE
 XMPS PSRC PSRC VDD VDD sg13_hv_pmos w=4u l=8u m=2 ; PSRC reference, two units of the gain cell's source

@@ -135,8 +135,11 @@ P2    The trim rows did not fit in CI.                              serious   On
                                                                               64-code search; samples at ss_cold and ff_hot only; the laws    and trim_top_step on 20 samples, a timed
                                                                               at the found code nominal; the 64 codes at each corner's own    clean-clone CI run
                                                                               temperature outside CI.
-P3    A search at every corner hides temperature drift.             serious   Search at 27 C at the corner's process and supply, code held    trim_residual, trim_held
-                                                                              at the corner's temperature.
+P3    A search at every corner hides temperature drift.             serious   Search at 27 C at the corner's process and supply, code held    trim_residual, trim_held, make trim-held
+                                                                              at the corner's temperature. The string closes through an       (20 samples at the four corners away
+                                                                              NMOS foot whose resistance follows mobility, which takes 0.4    from 27 C)
+                                                                              to 0.7 dB of the held code's drift at the cold and hot
+                                                                              corners.
 P4    Every wake-up passed through the core's neutral state.        minor     Open. The core's supply switch closes on EN alone. A bias       wake_up (met), bias_absent_current
                                                                               sense that closed it on NBIAS met every row but slowed the      (open, in the pending list)
                                                                               DC sweeps past CI's time (failure notes).

@@ -47,7 +47,7 @@ DEVICES = {
 # devices with a dummy of their own size at the end of their group
 MATCHED = {"XM1", "XM2", "XMS1A", "XMS1B", "XMS1C", "XMS2A", "XMS2B", "XMS2C", "XMK1", "XMK2", "XML1", "XML2",
            "XMPS", "XMPC", "XMN"}
-RT = (0.5, 49, 6)  # w, l of each segment, segments
+RT = (0.5, 34.2, 6)  # w, l of each segment, segments
 RZ = (0.5, 100, 4)
 CC = (30, 30)
 

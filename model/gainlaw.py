@@ -229,7 +229,8 @@ def read_line(reader_current, reader_voltage, line_voltage, name):
 
 
 # TRIM_DAC
-#   Rtrim(t) = (31 - t)·unit + the on-resistance of the bypass switches, as measured at each code
+#   Rtrim(t) = (31 - t)·unit + the on-resistance of the bypass switches + the foot, as measured
+#   at each code
 
 @dataclass
 class TrimLaw:

@@ -23,6 +23,11 @@ DRAWS = [
 # benches whose rows are two-sided, recorded by signoff's own verdicts alone, each row at its own corners
 VERDICT_DRAWS = ["trim"]
 
+# the held-code gain, two-sided, from its own configuration at the corners where it is farthest
+# from 8.0 dB on each side
+HELD_CONFIG = "signoff/extra/trim_held.toml"
+HELD_DRAWS = [("trim_law", "ff_cold"), ("trim_law", "ff_hot")]
+
 
 class SpreadError(RuntimeError):
     pass
@@ -77,15 +82,16 @@ def summarise(values, limit):
     return mean, sigma, worst, misses, edge
 
 
-def simulate(bench, corner, samples, seed):
+def simulate(bench, corner, samples, seed, config=CONFIG):
     """Run one bench at one corner, or at its rows' own corners, on a mismatch draw, and return its
     folder's values and log."""
-    command = ["signoff", "sim", CONFIG, bench] + (["--corner", corner] if corner else [])
+    command = ["signoff", "sim", config, bench] + (["--corner", corner] if corner else [])
     command += ["--samples", str(samples), "--seed", str(seed)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise SpreadError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
-    folder = Path(f"build/signoff/lithe_gain.sim.{bench}/spec")
+    name = tomllib.loads((ROOT / config).read_text()).get("name", Path(config).stem)
+    folder = Path(f"build/signoff/{name}.sim.{bench}/spec")
     rows = {}
     netlists = set()
     with open(folder / "values.csv", newline="") as handle:
@@ -131,6 +137,14 @@ def main(argv):
             raise SpreadError(f"{bench} printed no verdict")
         trim_lines += [f"- {bench}: {line[4:]}" for line in verdicts]
 
+    held_lines = []
+    for bench, corner in HELD_DRAWS:
+        _, kinds, verdicts = simulate(bench, corner, args.samples, args.seed, HELD_CONFIG)
+        netlists |= kinds
+        if not verdicts:
+            raise SpreadError(f"{bench} at {corner} printed no verdict")
+        held_lines += [f"- {bench} at {corner}: {line[4:]}" for line in verdicts]
+
     drawn = drawn_cells(CONFIG)
     if drawn:
         netlist = (f"{' and '.join(drawn)} from their extracted layouts (capacitance only), the other blocks "
@@ -159,6 +173,12 @@ def main(argv):
         "and the rows of every code run nominal at tt:",
         "",
         *trim_lines,
+        "",
+        f"The held-code gain is judged by the rows of {HELD_CONFIG} on the same draw, at the corners where "
+        "it is farthest from 8.0 dB below and above: each sample searches at 27 C and holds its code at the "
+        "corner's temperature.",
+        "",
+        *held_lines,
         "",
     ]
     Path(args.record).write_text("\n".join(text))

@@ -29,7 +29,12 @@ Vsense feed rtb 0
 
 Xtrim vdd 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
 
-.option reltol=1e-4 klu
+* Sparse 1.3, 200 iterations a point as in the channel's decks, and 1 TOhm from every node to
+* ground. With the string's foot, the bypassed segments' inner nodes gave singular-matrix
+* warnings and the sweep lost its operating point at ff_cold, nominal at t = +12 (three pins
+* change at once) and on a mismatch sample, with KLU even at t = 0. The shunts carry under 1 pA
+* against the string's 0.5 uA; the resistances moved by under 1e-5 of themselves.
+.option reltol=1e-4 itl2=200 rshunt=1e12
 
 .control
 set num_threads=1

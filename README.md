@@ -92,7 +92,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-`make model-spread` and `make spread` were run again on the channel with the trim, at t = 0 (doc/model_spread.md, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; doc/mismatch.md, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.020 dB at ss_hot, and 0.100 dB against 0.112 dB at ff_cold, where the means are 0.545 dB and 0.561 dB. One of the 10,000 drawn channels at ff_cold exceeds 1.0 dB, at 1.013 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.897 dB) and the low-power span at ss_hot (mean less 3 sigma 14.73 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.22 dB, the carry step at least 0.117 dB and the top step at most 0.265 dB.
+`make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
 
 ## Ports
 
@@ -126,8 +126,8 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 |---|---|---|
 | vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
 | pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
-| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (150 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
-| trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, pin inverters and keepers, switch drivers |
+| vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (105 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
+| trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, closed to VSS through an NMOS foot held on by VDD whose resistance follows mobility against the gain's drift, pin inverters and keepers, switch drivers |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
 
@@ -142,9 +142,9 @@ N-wells on different nets are kept at least 3.2 um apart. The kit's KLayout DRC 
 | block | area | wiring capacitance (Magic, C only) | least well spacing | sign-off alone |
 |---|---|---|---|---|
 | pexp_core | 19,523 um2 | 742 fF | 3.36 um | core_span, well_spacing, DRC, LVS |
-| vi_tail | 17,546 um2 | 619 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
+| vi_tail | 17,546 um2 | 605 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
 
-vi_tail's RT is six rppd segments of 49 um, half the untrimmed RT, with its lower end labelled RTB for the trim string. The wiring capacitance is the sum of the capacitors in signoff's extraction of the layout. Before the trim, 162 fF of vi_tail's 661 fF was Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net, with no wiring over them. trim_dac is not drawn yet and is simulated from its schematic with estimated wire loads.
+vi_tail's RT is six rppd segments of 34.2 um (105 kOhm), the untrimmed RT less the trim string and its foot at t = 0, with its lower end labelled RTB for the trim string. The wiring capacitance is the sum of the capacitors in signoff's extraction of the layout. Before the trim, 162 fF of vi_tail's 661 fF was Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net, with no wiring over them. trim_dac is not drawn yet and is simulated from its schematic with estimated wire loads.
 
 ![pexp_core](doc/pexp_core_layout.png) ![vi_tail](doc/vi_tail_layout.png)
 
@@ -159,7 +159,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
 | `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make review` | `signoff run` on the design review's block rows alone |
-| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, and the trim's sampled rows on the same draw, recorded in doc/mismatch.md (about 27 minutes on 8 cores with another run beside it) |
+| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, and the trim's sampled rows and the held-code gain at ff_cold and ff_hot on the same draw, recorded in doc/mismatch.md (54 minutes and 385 CPU-minutes on 8 cores, with other runs beside it in its first 15 minutes) |
 | `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
@@ -167,7 +167,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 | `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
 | `make trim-codes` | `signoff run signoff/extra/trim_codes.toml`, the gain at mid control at all 64 trim codes at each corner's own temperature, recorded with the run's rows, misses too, in doc/trim_codes.md |
-| `make trim-held` | `signoff run signoff/extra/trim_held.toml`, the held-code gain on CI's 20 mismatch samples at ss_cold and ff_cold; its rows are open in the pending list |
+| `make trim-held` | `signoff run signoff/extra/trim_held.toml`, the held-code gain on CI's 20 mismatch samples at ss_cold, ss_hot, ff_cold and ff_hot |
 | `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. Every deck without a .noise analysis sets ngspice's KLU solver, which runs the channel's decks two to three times faster than Sparse 1.3 with the same figures to four digits (doc/failures.md, "CI past 30 minutes with the gain trim"). The decks with a .noise analysis keep Sparse 1.3, because .noise reads wrong with KLU. The trim testbenches step the TRIM pins through the 64 codes in Gray order in two DC sweeps, one for each half of the code, so that each code starts from the last code's operating point. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
@@ -187,12 +187,12 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
 | signoff/extra/schematic_startup.toml | models | the start-up row and its planted fault on the schematic of every block, run by `make startup-schematic` and not by CI |
 | signoff/extra/trim_codes.toml | models | the gain at every trim code at the five corners, with the steps and the range at each corner's temperature, run by `make trim-codes` and not by CI |
-| signoff/extra/trim_held.toml | models | the held-code gain with mismatch at the cold corners, run by `make trim-held` and not by CI |
+| signoff/extra/trim_held.toml | models | the held-code gain with mismatch at the four corners away from 27 C, run by `make trim-held` and not by CI |
 | signoff/extra/characterisation.toml | models | the integrator's figures with mismatch samples or long transients, run by `make characterise` and not by CI |
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
 
-signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Two rows are those of `make trim-held`, the held-code gain with mismatch at ff_cold, unmet with no attempt yet (doc/failures.md, "Held-code gain at ff_cold misses with mismatch"). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
+signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
 
 That run spent 974 s on the rows of signoff/lithe_gain.toml, 405 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
@@ -200,7 +200,7 @@ That run spent 974 s on the rows of signoff/lithe_gain.toml, 405 s on its faults
 
 - doc/design_review.rst: the reviews of the plan, of the first cut, of the signed-off channel and of the power-down and trim plan, each finding's fix and the row that covers it.
 - doc/datasheet.md: the datasheet, with its curves (`make plots`).
-- doc/mismatch.md: the law figures on a wide mismatch draw, written by `make spread`.
+- doc/mismatch.md: the law, trim and held-code figures on a wide mismatch draw, written by `make spread`.
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
 - doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on the channel with power-down, before the NBIAS hold came back as a weak switch.

@@ -73,7 +73,7 @@ The runs are named as follows.
 | CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim, which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
-| spread | `make spread`: the law testbenches and the trim's sampled rows on 100 mismatch samples of seed 7, recorded in the mismatch record |
+| spread | `make spread`: the law testbenches, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
 | model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
 | drift | `make drift`: `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures, typical process, 3.3 V |
 
@@ -141,49 +141,52 @@ A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to
 
 ## Gain over corners
 
-The gain law is straight at every corner, but its absolute level at t = 0 moves. The table gives the nominal gain at the ends and the middle of the control range (plots run, extracted, no mismatch, made before the trim). The trim-code record reads the same gain at mid control at t = 0 within 0.02 dB at every corner (6.39, 2.33, 4.68, 7.40 and 9.64 dB).
+The gain law is straight at every corner, but its absolute level at t = 0 moves. The table gives the nominal gain at the ends and the middle of the control range (`make plots`, extracted, no mismatch, on the channel with the trim's foot). The trim-code record reads the same gain at mid control at t = 0 within 0.01 dB at every corner (6.40, 2.63, 4.27, 7.81 and 9.40 dB).
 
 | corner | VCTL = VMID - 0.5 V | VCTL = VMID | VCTL = VMID + 0.5 V | span |
 |---|---|---|---|---|
-| tt | -2.63 dB | 6.39 dB | 15.27 dB | 17.9 dB |
-| ss_cold | -6.30 dB | 2.32 dB | 11.10 dB | 17.4 dB |
-| ss_hot | -3.09 dB | 4.68 dB | 12.47 dB | 15.6 dB |
-| ff_cold | -3.28 dB | 7.41 dB | 17.73 dB | 21.0 dB |
-| ff_hot | -0.04 dB | 9.65 dB | 18.81 dB | 18.9 dB |
+| tt | -2.62 dB | 6.40 dB | 15.27 dB | 17.9 dB |
+| ss_cold | -5.98 dB | 2.63 dB | 11.40 dB | 17.4 dB |
+| ss_hot | -3.49 dB | 4.27 dB | 12.06 dB | 15.6 dB |
+| ff_cold | -2.87 dB | 7.81 dB | 18.10 dB | 21.0 dB |
+| ff_hot | -0.28 dB | 9.40 dB | 18.57 dB | 18.9 dB |
 
-The gain at mid control moves by 7.3 dB over the corners, from 2.32 dB at ss_cold to 9.65 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 3.2 dB at the bottom of the control range and 1.2 dB at the top between -40 and 85 C (drift run on the channel with the trim at t = 0, model, agreeing with the channel within 0.010 dB at each temperature).
+The gain at mid control moves by 6.8 dB over the corners, from 2.63 dB at ss_cold to 9.40 dB at ff_hot, against 7.3 dB before the trim's foot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 2.5 dB at the bottom of the control range, 1.6 dB at mid control and 0.6 dB at the top between -40 and 85 C (`make drift` on the channel with the trim's foot at t = 0, model, agreeing with the channel within 0.009 dB at each temperature), against 3.2, 2.3 and 1.2 dB without the foot.
 
 ## Gain trim
 
-trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.8 kOhm each) below RT, grouped into binary segments of 1 to 32 units. Each segment is bypassed by an NMOS switch whose width goes as the inverse of the segment's length, so every switch is the same share of its segment (about 1 %) and the weights stay binary. RT above the string was halved to 150 kOhm, so that RT and the string at t = 0 add up to the untrimmed RT and every row judged at t = 0 sees the same IE. The code t on TRIM5 to TRIM0 is two's complement. The string holds 31 - t units, so IE = VEXP/(RT + Rtrim(t)) and the gain rises with t, by about 0.09 dB a code at t = -32 and 0.25 dB at t = +31.
+trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.8 kOhm each) below RT, grouped into binary segments of 1 to 32 units, and closed to VSS through an NMOS held on by VDD (the foot, about 45 kOhm at tt and 27 C). Each segment is bypassed by an NMOS switch whose width goes as the inverse of the segment's length, so every switch is the same share of its segment (about 1 %) and the weights stay binary. RT above the string is 105 kOhm, so that RT, the foot and the string at t = 0 add up to the untrimmed RT at 27 C and every row judged at t = 0 sees the same IE there. The code t on TRIM5 to TRIM0 is two's complement. The string holds 31 - t units, so IE = VEXP/(RT + Rtrim(t)) and the gain rises with t, by about 0.09 dB a code at t = -32 and 0.25 dB at t = +31.
+
+The foot's resistance follows the channel's mobility, 27 % lower at -40 C and 26 % higher at 85 C than at 27 C, so it raises IE in the cold and lowers it in the heat, against the gain's own drift, which a code found once cannot follow. Its spread over process and supply is a constant in dB that the search takes up.
 
 A die is trimmed once, at 27 C, at its own process and supply: the code whose gain at mid control is nearest 8.0 dB over all 64 is found, and it is then held over temperature. The trim rows hold the search, the range, the steps and the law at the found code.
 
 | parameter | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| untrimmed gain at mid control, 27 C | | 6.39 dB | 3.60 dB | 3.60 dB | 8.71 dB | 8.71 dB |
+| untrimmed gain at mid control, 27 C | | 6.40 dB | 3.53 dB | 3.53 dB | 8.78 dB | 8.78 dB |
 | found code t | | +11 | +26 | +26 | -6 | -6 |
-| gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | -0.01 dB | +0.06 dB | +0.06 dB | -0.05 dB | -0.05 dB |
-| the same over 20 mismatch samples | within ±0.3 dB | | -0.10 to +0.10 dB | | | -0.05 to +0.05 dB |
-| gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | -0.01 dB | -1.17 dB | +1.11 dB | -1.36 dB | +0.89 dB |
-| range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.46 dB | -3.48 dB | -3.48 dB | -3.43 dB | -3.43 dB |
-| range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.60 dB | 5.67 dB | 5.67 dB | 5.52 dB | 5.52 dB |
-| smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.090 to 0.251 dB | 0.090 to 0.254 dB | 0.090 to 0.254 dB | 0.089 to 0.246 dB | 0.089 to 0.246 dB |
-| span at the found code | at least 14 dB | 17.79 dB | 17.18 dB | 15.32 dB | 21.09 dB | 18.92 dB |
-| law error at the found code | at most 1.0 dB | 0.33 dB | 0.26 dB | 0.20 dB | 0.54 dB | 0.46 dB |
-| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | -58.7 dB | -42.6 dB | -57.6 dB | -41.1 dB | -60.0 dB |
+| gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | -0.00 dB | -0.05 dB | -0.05 dB | +0.02 dB | +0.02 dB |
+| the same over 20 mismatch samples | within ±0.3 dB | | -0.10 to +0.10 dB | | | -0.06 to +0.06 dB |
+| gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | -0.00 dB | -0.66 dB | +0.43 dB | -0.99 dB | +0.67 dB |
+| the same over 20 mismatch samples | within ±1.5 dB | | -0.73 to -0.50 dB | +0.35 to +0.59 dB | -1.12 to -0.93 dB | +0.57 to +0.79 dB |
+| range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.46 dB | -3.46 dB | -3.46 dB | -3.45 dB | -3.45 dB |
+| range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.60 dB | 5.60 dB | 5.60 dB | 5.58 dB | 5.58 dB |
+| smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.090 to 0.250 dB | 0.090 to 0.250 dB | 0.090 to 0.250 dB | 0.089 to 0.249 dB | 0.089 to 0.249 dB |
+| span at the found code | at least 14 dB | 17.77 dB | 17.13 dB | 15.31 dB | 21.05 dB | 18.93 dB |
+| law error at the found code | at most 1.0 dB | 0.33 dB | 0.25 dB | 0.20 dB | 0.55 dB | 0.46 dB |
+| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | -58.8 dB | -45.1 dB | -62.4 dB | -42.7 dB | -61.8 dB |
 
-ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The figures are nominal, extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench in CI; the sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C. With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.120 to 0.142 dB (mean less 3 sigma 0.114 dB) and the top step (t = +30 to +31) 0.236 to 0.266 dB (mean plus 3 sigma 0.271 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.15 and +0.22 dB.
+ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The nominal figures are extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench (`signoff sim signoff/lithe_gain.toml trim_law`, the run that CI makes). The first sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C (`signoff sim signoff/lithe_gain.toml trim`), the second from the trim_law testbench on the same samples at the corner's temperature (`make trim-held`). With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.121 to 0.142 dB (mean less 3 sigma 0.115 dB) and the top step (t = +30 to +31) 0.238 to 0.263 dB (mean plus 3 sigma 0.269 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.19 and +0.16 dB.
 
-A trim made once at 27 C cannot remove the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.36 dB (ff_cold), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not. With mismatch the held figure spreads further: on CI's 20 samples at ff_cold (`make trim-held`) its mean is -1.33 dB and its sigma 0.10 dB, and two samples fall below -1.5 dB (-1.51 and -1.53 dB), so the ±1.5 dB held window is met by the nominal channel only (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
+A trim made once at 27 C cannot remove all the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 0.99 dB (ff_cold) nominal, because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, and the foot takes back only part of it. Over CI's 20 mismatch samples at the four corners away from 27 C the held figure stays within -1.12 and +0.79 dB, and its mean less 3 sigma at ff_cold is -1.20 dB and its mean plus 3 sigma at ff_hot +0.86 dB (`make trim-held`, extracted core); on the wider draw of the mismatch record (100 samples of seed 7 at ff_cold and ff_hot, `make spread`) the worst sample reads -1.17 dB, the mean less 3 sigma at ff_cold -1.22 dB and the mean plus 3 sigma at ff_hot +0.80 dB. Before the foot the held code missed by up to 1.36 dB, and two of the 20 samples at ff_cold fell below -1.5 dB (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
 
-Gain at mid control against the code at tt, 27 C (trim testbench, extracted core, nominal):
+Gain at mid control against the code at tt, 27 C (`make trim-codes`, extracted core, nominal):
 
 | t | -32 | -24 | -16 | -8 | -1 | 0 | +8 | +16 | +24 | +30 | +31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 2.93 | 3.67 | 4.49 | 5.39 | 6.26 | 6.39 | 7.52 | 8.83 | 10.37 | 11.74 | 11.99 |
+| gain (dB) | 2.94 | 3.68 | 4.50 | 5.39 | 6.27 | 6.40 | 7.53 | 8.84 | 10.38 | 11.75 | 12.00 |
 
-The vi_tail loop keeps a phase margin of at least 67.3 deg (ff_hot) over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
+The vi_tail loop keeps a phase margin of at least 67.1 deg (ff_hot) over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
 
 ## Curves
 
@@ -208,7 +211,7 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 | block | area | wiring capacitance (Magic, C only) |
 |---|---|---|
 | pexp_core | 19,523 um2 | 742 fF |
-| vi_tail | 17,546 um2 | 619 fF |
+| vi_tail | 17,546 um2 | 605 fF |
 
 ![pexp_core](pexp_core_layout.png) ![vi_tail](vi_tail_layout.png)
 
@@ -217,4 +220,4 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
 - The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
 - The absolute gain at t = 0 moves over the corners as the section on gain over corners gives, and a trim made once at 27 C leaves its drift over temperature (section Gain trim). M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
-- The crossed-corner run was made on the first signed-off channel and was not run again on this one, nor were the characterisation run and the plots run on the channel with the trim. The mismatch record (spread run), the model's spread and the drift run were made again on the channel with the trim.
+- The crossed-corner run was made on the first signed-off channel and was not run again on this one, nor was the characterisation run made on the channel with the trim. The mismatch record (spread run), the model's spread, the drift run, the trim-code record and the plots run were made again on the channel with the trim's foot.

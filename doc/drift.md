@@ -6,27 +6,27 @@ This record is written by `make drift` (model/drift.py), which runs `signoff run
 
 | VCTL - VMID (V) | -40 C | -15 C | 10 C | 27 C | 55 C | 85 C | change over the range | mean slope (dB/K) |
 |---|---|---|---|---|---|---|---|---|
-| -0.50 | -4.40 | -3.73 | -3.07 | -2.64 | -1.95 | -1.25 | 3.15 | +0.0252 |
-| -0.25 | 0.69 | 1.26 | 1.82 | 2.18 | 2.75 | 3.33 | 2.64 | +0.0211 |
-| +0.00 | 5.11 | 5.60 | 6.07 | 6.38 | 6.88 | 7.37 | 2.26 | +0.0181 |
-| +0.25 | 9.50 | 9.90 | 10.29 | 10.55 | 10.96 | 11.37 | 1.86 | +0.0150 |
-| +0.50 | 14.58 | 14.84 | 15.10 | 15.27 | 15.54 | 15.81 | 1.23 | +0.0098 |
+| -0.50 | -4.04 | -3.49 | -2.96 | -2.63 | -2.10 | -1.57 | 2.47 | +0.0198 |
+| -0.25 | 1.05 | 1.50 | 1.92 | 2.19 | 2.61 | 3.02 | 1.96 | +0.0157 |
+| +0.00 | 5.46 | 5.83 | 6.17 | 6.39 | 6.73 | 7.06 | 1.59 | +0.0127 |
+| +0.25 | 9.85 | 10.13 | 10.39 | 10.56 | 10.81 | 11.05 | 1.20 | +0.0096 |
+| +0.50 | 14.92 | 15.05 | 15.19 | 15.27 | 15.39 | 15.49 | 0.57 | +0.0046 |
 
 ## The model against the channel
 
 | temperature (C) | model agreement (dB) | model span (dB) | model law error (dB) |
 |---|---|---|---|
-| -40 | 0.009 | 18.98 | 0.33 |
-| -15 | 0.008 | 18.56 | 0.32 |
-| 10 | 0.007 | 18.17 | 0.32 |
-| 27 | 0.007 | 17.91 | 0.31 |
-| 55 | 0.006 | 17.49 | 0.30 |
+| -40 | 0.009 | 18.95 | 0.33 |
+| -15 | 0.008 | 18.54 | 0.33 |
+| 10 | 0.007 | 18.15 | 0.32 |
+| 27 | 0.007 | 17.89 | 0.31 |
+| 55 | 0.007 | 17.48 | 0.30 |
 | 85 | 0.006 | 17.06 | 0.29 |
 
 The agreement is the largest difference between the model and the channel's own gain at the five control points. The specification sets no limit on drift. The configuration holds the agreement to 0.4 dB and the model's law to the specification's span and error limits at each temperature, and signoff's verdict was PASS:
 
-- model_agreement, pass: 0.0095 dB (at most 0.4) at tt temp=-40; 6 values from 0.0059 to 0.0095
-- model_span_drift, pass: 17.0595 dB (at least 14) at tt temp=85; 6 values from 17.059 to 18.984
-- model_error_drift, pass: 0.3303 dB (at most 1) at tt temp=-40; 6 values from 0.2905 to 0.3303
+- model_agreement, pass: 0.0088 dB (at most 0.4) at tt temp=-40; 6 values from 0.0061 to 0.0088
+- model_span_drift, pass: 17.0589 dB (at least 14) at tt temp=85; 6 values from 17.059 to 18.954
+- model_error_drift, pass: 0.331 dB (at most 1) at tt temp=-40; 6 values from 0.2912 to 0.331
 
 ![gain drift](drift.png)

@@ -225,8 +225,8 @@ Cause: the first clean-clone run of `.ci/run` with the trim took 34.9 minutes on
 
 Fix: every deck without a .noise analysis runs on ngspice's KLU solver. The decks with one keep Sparse 1.3, because .noise reads wrong with KLU. Run alone at ss_cold, the law testbench took 10 s against 25 s with Sparse 1.3, and powerdown 92 s against 298 s, with the same figures to four digits (span 17.403 dB, law error 0.3074 against 0.3073 dB, off current 2.101 against 2.098 nA; `signoff sim signoff/lithe_gain.toml law powerdown --corner ss_cold`, extracted core). The trim search found the same codes and residuals at tt. With eight runs at once at ss_cold, startup took 143 s against 483 s and wake_up 109 s against 518 s in that CI run. The THD at the found code runs three periods after 10 us at 20 ns a step, which read within 0.1 dB of the thd testbench's 100 us at 10 ns at tt, ss_cold and ff_cold. The next clean-clone run took 25.4 minutes and 150.6 CPU-minutes, with 974 s for the rows of signoff/lithe_gain.toml and 405 s for its faults.
 
-## Held-code gain at ff_cold misses with mismatch (open)
+## Held-code gain at ff_cold misses with mismatch
 
-Cause: the code found at 27 C, held at -40 C, leaves the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure has a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma is -1.62 dB. At ss_cold the mean is -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`make trim-held`, which runs signoff/extra/trim_held.toml, extracted core). The samples whose gain at t = 0 is lowest need the highest codes and drift the most. The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it.
+Cause: the code found at 27 C, held at -40 C, left the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure had a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma was -1.62 dB. At ss_cold the mean was -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`make trim-held`, which ran signoff/extra/trim_held.toml at the cold corners, extracted core). The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it; the string and RT, all rppd, move IE by under 1 % between 27 C and -40 C.
 
-Fix: none yet. The channel's row trim_held is nominal and met at every corner, and the sampled rows of signoff/extra/trim_held.toml stand in the pending list. The plan's next step for a gain that holds over temperature, IL following VS/RT, would take the drift itself away. No attempt at it was made here.
+Fix (first attempt): the trim string now closes to VSS through an NMOS in triode with its gate at VDD (XMfoot in trim_dac, w = 1 um, l = 13 um, about 45 kOhm at tt and 27 C, 15 % of RT and the string at t = 0), and RT is shortened from 150 to 105 kOhm (six segments of 34.2 um), so the untrimmed total at 27 C is unchanged. The NMOS's resistance follows the channel's mobility: 27 % lower at -40 C and 26 % higher at 85 C (operating point of the device alone at tt, ss and ff), which raises IE in the cold and lowers it in the heat, against the gain's own drift. Nominal held gains moved from -1.17, +1.11, -1.36 and +0.89 dB to -0.66, +0.43, -0.99 and +0.67 dB at ss_cold, ss_hot, ff_cold and ff_hot, with the found codes unchanged (+11, +26, -6) and the span at the found code at ss_hot 15.31 dB against 15.32 dB (`signoff sim signoff/lithe_gain.toml trim_law --schematic`). On CI's 20 samples at the four corners away from 27 C (`make trim-held`, now at all four, extracted core) the worst sample reads -1.12 dB at ff_cold, and the mean less 3 sigma is -1.20 dB there (mean -1.03 dB, sigma 0.057 dB); the highest mean plus 3 sigma is +0.86 dB at ff_hot. The NMOS's spread over process and supply (about ±12 % of its resistance) is a constant in dB that the search absorbs. With the foot, the model's block run of trim_dac lost its operating point at ff_cold: nominal at t = +12 with 50 iterations a point, and with KLU at t = 0 even with 1000, after singular-matrix warnings at the inner nodes of bypassed segments; with Sparse and 200 iterations it then failed on mismatch sample 21 of `make model-spread`. It now runs Sparse with 200 iterations and 1 TOhm from every node to ground, which removed the warnings, held every code nominal and on that sample, and moved the resistances by under 1e-5 of themselves; `make model-spread` then passed.

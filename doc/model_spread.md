@@ -9,18 +9,18 @@ signoff's verdict on the configuration's own rows: PASS.
 
 | figure | corner | source | samples | mean | sigma | spread | worst | misses |
 |---|---|---|---|---|---|---|---|---|
-| gain span | ss_hot | model, drawn | 10000 | 15.542 | 0.226 | mean - 3 sigma = 14.862 | 14.633 | 0 |
-| gain span | ss_hot | model, block samples | 40 | 15.494 | 0.244 | mean - 3 sigma = 14.763 | 14.976 | 0 |
-| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.527 | 0.246 | mean - 3 sigma = 14.789 | 14.843 | see the mismatch record |
-| law error | ss_hot | model, drawn | 10000 | 0.214 | 0.022 | mean + 3 sigma = 0.281 | 0.339 | 0 |
-| law error | ss_hot | model, block samples | 40 | 0.207 | 0.015 | mean + 3 sigma = 0.253 | 0.234 | 0 |
-| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.209 | 0.020 | mean + 3 sigma = 0.269 | 0.278 | see the mismatch record |
-| gain span | ff_cold | model, drawn | 10000 | 20.977 | 0.565 | mean - 3 sigma = 19.281 | 19.030 | 0 |
-| gain span | ff_cold | model, block samples | 40 | 20.889 | 0.609 | mean - 3 sigma = 19.062 | 19.613 | 0 |
-| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 20.982 | 0.544 | mean - 3 sigma = 19.350 | 19.607 | see the mismatch record |
-| law error | ff_cold | model, drawn | 10000 | 0.545 | 0.100 | mean + 3 sigma = 0.846 | 1.013 | 1 |
-| law error | ff_cold | model, block samples | 40 | 0.527 | 0.100 | mean + 3 sigma = 0.828 | 0.812 | 0 |
-| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.561 | 0.112 | mean + 3 sigma = 0.897 | 0.902 | see the mismatch record |
+| gain span | ss_hot | model, drawn | 10000 | 15.539 | 0.225 | mean - 3 sigma = 14.864 | 14.651 | 0 |
+| gain span | ss_hot | model, block samples | 40 | 15.490 | 0.243 | mean - 3 sigma = 14.760 | 14.973 | 0 |
+| gain span | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 15.531 | 0.246 | mean - 3 sigma = 14.793 | 14.821 | see the mismatch record |
+| law error | ss_hot | model, drawn | 10000 | 0.213 | 0.022 | mean + 3 sigma = 0.280 | 0.339 | 0 |
+| law error | ss_hot | model, block samples | 40 | 0.207 | 0.015 | mean + 3 sigma = 0.252 | 0.234 | 0 |
+| law error | ss_hot | channel, pexp_core and vi_tail extracted | 100 | 0.208 | 0.021 | mean + 3 sigma = 0.271 | 0.280 | see the mismatch record |
+| gain span | ff_cold | model, drawn | 10000 | 20.932 | 0.563 | mean - 3 sigma = 19.241 | 18.998 | 0 |
+| gain span | ff_cold | model, block samples | 40 | 20.844 | 0.608 | mean - 3 sigma = 19.019 | 19.568 | 0 |
+| gain span | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 20.953 | 0.542 | mean - 3 sigma = 19.327 | 19.588 | see the mismatch record |
+| law error | ff_cold | model, drawn | 10000 | 0.549 | 0.101 | mean + 3 sigma = 0.852 | 1.021 | 2 |
+| law error | ff_cold | model, block samples | 40 | 0.531 | 0.102 | mean + 3 sigma = 0.836 | 0.815 | 0 |
+| law error | ff_cold | channel, pexp_core and vi_tail extracted | 100 | 0.565 | 0.113 | mean + 3 sigma = 0.904 | 0.900 | see the mismatch record |
 
 A miss is a draw or sample beyond the specification's limit (span at least 14 dB, law error at most 1.0 dB).
 
@@ -36,10 +36,10 @@ Sample mean and sigma of each block's refitted parameters.
 | ss_hot | core | vs | 0.16447 | 0.00483 |
 | ss_hot | core | zero | 0.10587 | 0.00889 |
 | ss_hot | core | offset | 0.0051862 | 0.000945 |
-| ss_hot | tail | rt | 1.6711e+05 | 668 |
-| ss_hot | tail | offset | -0.00015523 | 0.00128 |
-| ss_hot | tail | rtrim | 1.6645e+05 | 148 |
-| ss_hot | tail | copy_scale | 1.0021 | 0.00854 |
+| ss_hot | tail | rt | 1.1935e+05 | 812 |
+| ss_hot | tail | offset | -0.0014958 | 0.0013 |
+| ss_hot | tail | rtrim | 2.329e+05 | 268 |
+| ss_hot | tail | copy_scale | 1.0021 | 0.00869 |
 | ss_hot | cell | load_current | 1.0429e-07 | 7.06e-10 |
 | ss_hot | cell | copy_slope | 98.884 | 1.95e+03 |
 | ss_hot | buffer | scale | 1 | 5.69e-05 |
@@ -49,10 +49,10 @@ Sample mean and sigma of each block's refitted parameters.
 | ff_cold | core | vs | 0.13163 | 0.00266 |
 | ff_cold | core | zero | 0.023691 | 0.0148 |
 | ff_cold | core | offset | 0.0042033 | 0.00233 |
-| ff_cold | tail | rt | 1.3435e+05 | 612 |
-| ff_cold | tail | offset | -0.00047229 | 0.00118 |
-| ff_cold | tail | rtrim | 1.3349e+05 | 119 |
-| ff_cold | tail | copy_scale | 1.0026 | 0.0103 |
+| ff_cold | tail | rt | 94403 | 598 |
+| ff_cold | tail | offset | -0.00070382 | 0.00118 |
+| ff_cold | tail | rtrim | 1.6096e+05 | 154 |
+| ff_cold | tail | copy_scale | 1.0025 | 0.0102 |
 | ff_cold | cell | load_current | 9.4919e-08 | 6.36e-10 |
 | ff_cold | cell | copy_slope | -173.21 | 2.92e+03 |
 | ff_cold | buffer | scale | 1 | 4.86e-05 |
