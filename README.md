@@ -21,43 +21,43 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the gain trim, which ran `signoff run` on every configuration in signoff/ and passed in 25.4 minutes and 150.6 CPU-minutes, user plus system (`make test` 1475 s, nothing else running). pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the gain trim and its foot (commit 114482c), which ran `signoff run` on every configuration in signoff/ and passed in 21.3 minutes and 134.5 CPU-minutes, user plus system (132.9 + 1.6), with nothing else running. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
-| gain_span, 20 samples a corner | at least 14 dB | 14.94 dB wide, 15.13 dB low-power, ss_hot sample 18 | met |
-| gain_span, mean less 3 sigma | at least 14 dB | 14.43 dB wide, 14.55 dB low-power, ss_hot | met |
+| gain_span, 20 samples a corner | at least 14 dB | 14.92 dB wide, 15.03 dB low-power, ss_hot samples 18 and 20 | met |
+| gain_span, mean less 3 sigma | at least 14 dB | 14.41 dB wide, 14.39 dB low-power, ss_hot | met |
 | law_error, 20 samples a corner | at most 1.0 dB | 0.77 dB wide, 0.75 dB low-power, ff_cold sample 2 | met |
-| law_error, mean plus 3 sigma | at most 1.0 dB | 0.87 dB wide, 0.82 dB low-power, ff_cold | met |
+| law_error, mean plus 3 sigma | at most 1.0 dB | 0.88 dB wide, 0.82 dB low-power, ff_cold | met |
 | bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
 | bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
-| noise | at most 100 uVrms | 32.8 uVrms, ss_hot | met |
+| noise | at most 100 uVrms | 33.9 uVrms, ss_hot | met |
 | power (tt only) | at most 170 uW | 89.2 uW | met |
-| ota_stability | at least 60 deg | 66.7 deg, ff_hot | met |
-| startup, also from the dead core and the dead NTAIL copy | at most 100 us | 27.0 us, ff_hot | met |
-| function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.56 dB at ss_hot | met |
-| model_agreement | at most 0.4 dB | 0.010 dB, ss_cold | met |
-| trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.009 dB, ss_cold | met |
+| ota_stability | at least 60 deg | 66.6 deg, ff_hot | met |
+| startup, also from the dead core and the dead NTAIL copy | at most 100 us | 26.8 us, ff_hot | met |
+| function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.55 dB at ss_hot | met |
+| model_agreement | at most 0.4 dB | 0.010 dB, ss_hot | met |
+| trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.056 dB, ss_hot | met |
 | off_current, EN low | at most 100 nA | 5.2 nA, tt | met |
-| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 60.1 uA, ff_cold | missed, open in the pending list |
-| wake_up, from power-down and from both dead states | at most 50 us | 15.5 us, ff_hot | met |
-| trim_residual, 27 C, nominal | within ±0.3 dB | +0.06 dB, ss process at 3.0 V | met |
-| trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.10 to +0.10 dB, 3 sigma -0.15 to +0.22 dB | met |
-| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.36 dB, ff_cold | met nominal; with mismatch 2 of 20 samples at ff_cold fall below -1.5 dB (`make trim-held`, open in the pending list) |
-| trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.43 dB and +5.52 dB, ff process at 3.6 V | met |
-| trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.254 dB | met |
-| trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.120 to 0.142 dB and 0.236 to 0.266 dB, 3 sigma 0.114 and 0.271 dB | met |
-| trim_stability, t = -32 at the lowest IE and t = +31 at the highest | at least 60 deg | 67.3 deg, ff_hot | met |
-| trim_span, trim_law_error at the found code | at least 14 dB, at most 1.0 dB | 15.32 dB at ss_hot, 0.54 dB at ff_cold | met |
-| trim_thd at the found code (stretch) | at most -40 dB | -41.1 dB, ff_cold | met |
-| mode_step (stretch) | at most 0.5 dB | 0.22 dB, ff_cold | met |
-| thd (stretch) | at most -40 dB | -29.0 dB, ss_cold | missed |
-| supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 44.4 to 110.5 uW over the corners | recorded |
-| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.3 to 57.1 uW | recorded |
+| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 62.2 uA, ff_cold | missed, open in the pending list |
+| wake_up, from power-down and from both dead states | at most 50 us | 15.6 us, ff_hot | met |
+| trim_residual, 27 C, nominal | within ±0.3 dB | -0.05 dB, ss process at 3.0 V | met |
+| trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.10 to +0.10 dB, 3 sigma -0.19 to +0.16 dB | met |
+| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -0.99 dB, ff_cold | met; with mismatch -1.12 to +0.79 dB over 20 samples at the four corners away from 27 C (`make trim-held`, SIGNOFF PASS) |
+| trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.45 dB and +5.58 dB, ff process at 3.6 V | met |
+| trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.250 dB | met |
+| trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.121 to 0.142 dB and 0.238 to 0.263 dB, 3 sigma 0.115 and 0.269 dB | met |
+| trim_stability, t = -32 at the lowest IE and t = +31 at the highest | at least 60 deg | 67.1 deg, ff_hot | met |
+| trim_span, trim_law_error at the found code | at least 14 dB, at most 1.0 dB | 15.31 dB at ss_hot, 0.55 dB at ff_cold | met |
+| trim_thd at the found code (stretch) | at most -40 dB | -42.7 dB, ff_cold | met |
+| mode_step (stretch) | at most 0.5 dB | 0.23 dB, ff_cold | met |
+| thd (stretch) | at most -40 dB | -29.7 dB, ss_cold | missed |
+| supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 43.9 to 111.5 uW over the corners | recorded |
+| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.4 to 57.4 uW | recorded |
 | VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
 | VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.5 fF | recorded |
 
-The trim found t = +11 at tt, +26 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.39, 3.60 and 8.71 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+The trim found t = +11 at tt, +26 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.40, 3.53 and 8.78 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
 
 The planted faults were all caught in that run, and the start-up fault also on the schematic:
 
@@ -192,9 +192,9 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
 
-signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (doc/failures.md, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (doc/failures.md).
+signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (design failures, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (design failures).
 
-That run spent 974 s on the rows of signoff/lithe_gain.toml, 405 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 855 s on the rows of signoff/lithe_gain.toml, 308 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

@@ -70,7 +70,7 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim, which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim and its foot (commit 114482c), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
@@ -81,33 +81,33 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 
 | parameter | limit | typical | worst | where | source | run |
 |---|---|---|---|---|---|---|
-| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.94 dB | ss_hot, sample 18 | extracted | CI |
-| gain span, mean less 3 sigma | at least 14 dB | | 14.43 dB | ss_hot | extracted | CI |
+| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.92 dB | ss_hot, sample 18 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | | 14.41 dB | ss_hot | extracted | CI |
 | law error from the best line, wide mode, before trim | at most 1.0 dB | 0.33 dB (mean) | 0.77 dB | ff_cold, sample 2 | extracted | CI |
-| law error, mean plus 3 sigma | at most 1.0 dB | | 0.87 dB | ff_cold | extracted | CI |
-| gain span, low-power mode | at least 14 dB | 18.11 dB (mean) | 15.13 dB | ss_hot, sample 18 | extracted | CI |
-| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.55 dB | ss_hot | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | | 0.88 dB | ff_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 18.09 dB (mean) | 15.03 dB | ss_hot, sample 20 | extracted | CI |
+| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.39 dB | ss_hot | extracted | CI |
 | law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.75 dB | ff_cold, sample 2 | extracted | CI |
 | law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.82 dB | ff_cold | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 700 kHz | 586 kHz | ss_hot | extracted | CI |
-| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 32.8 uVrms | ss_hot | extracted | CI |
+| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 33.9 uVrms | ss_hot | extracted | CI |
 | supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 89.2 uW | typical only | tt | extracted | CI |
-| supply power, low-power mode, maximum gain | none | 67.8 uW | 110.5 uW | ff_cold | extracted | CI |
-| supply power, low-power mode, mid gain | none | 41.3 uW | 57.1 uW | ff_cold | extracted | CI |
-| phase margin of the vi_tail loop | at least 60 deg | 74.9 deg | 66.7 deg | ff_hot | extracted | CI |
-| start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 27.0 us | ff_hot | extracted | CI |
+| supply power, low-power mode, maximum gain | none | 67.8 uW | 111.5 uW | ff_cold | extracted | CI |
+| supply power, low-power mode, mid gain | none | 41.3 uW | 57.4 uW | ff_cold | extracted | CI |
+| phase margin of the vi_tail loop | at least 60 deg | 74.9 deg | 66.6 deg | ff_hot | extracted | CI |
+| start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 26.8 us | ff_hot | extracted | CI |
 | start-up, every block from its schematic | at most 100 us | 21.3 us | 25.1 us | ff_hot | schematic | startup-schematic |
-| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.90 dB | 15.56 dB | ss_hot | extracted | CI |
+| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.89 dB | 15.55 dB | ss_hot | extracted | CI |
 | supply current with EN low | at most 100 nA | 5.2 nA | 5.2 nA | tt | extracted | CI |
-| supply current with EN high and IBIAS absent | at most 100 nA | 45.0 uA | 60.1 uA, missed | ff_cold | extracted | CI |
-| wake-up from EN rising and from both dead states | at most 50 us | 13.9 us | 15.5 us | ff_hot | extracted | CI |
-| gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.22 dB | ff_cold | extracted | CI |
-| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.8 dB | -29.0 dB, missed | ss_cold | extracted | CI |
+| supply current with EN high and IBIAS absent | at most 100 nA | 44.7 uA | 62.2 uA, missed | ff_cold | extracted | CI |
+| wake-up from EN rising and from both dead states | at most 50 us | 14.0 us | 15.6 us | ff_hot | extracted | CI |
+| gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.23 dB | ff_cold | extracted | CI |
+| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.9 dB | -29.7 dB, missed | ss_cold | extracted | CI |
 | VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
-| VCTL input capacitance at mid control | none | 152.6 fF | 153.6 fF | over the corners | extracted | CI |
-| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.007 dB | 0.010 dB | ss_cold | model against extracted | CI |
-| model's prediction of the channel's gain with the code moved to t = +31 and only Rtrim moved in the model | at most 0.4 dB | 0.004 dB | 0.009 dB | ss_cold | model against extracted | CI |
+| VCTL input capacitance at mid control | none | 152.6 fF | 153.5 fF | over the corners | extracted | CI |
+| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.007 dB | 0.010 dB | ss_hot | model against extracted | CI |
+| model's prediction of the channel's gain with the code moved to t = +31 and only Rtrim moved in the model | at most 0.4 dB | 0.028 dB | 0.056 dB | ss_hot | model against extracted | CI |
 | law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
 | gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.86 dB | ss_hot | model | model-spread |
 
@@ -115,7 +115,7 @@ The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at m
 
 ### Power-down
 
-Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.6 to 60.1 uA over the corners, an open row with its attempts among the design failures.
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.4 to 62.2 uA over the corners, an open row with its attempts among the design failures.
 
 The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked). The run was made on the channel with power-down before the NBIAS hold was added back as a weak switch, which carries no current with EN high.
 
