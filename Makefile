@@ -13,13 +13,13 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 
 all: law
 
-# gain against VCTL at one corner, fitted
-law:
+# gain against VCTL at one corner, fitted; the drawn blocks' GDS first, as on a fresh clone
+law: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) law --corner $(CORNER) --samples 0
 	@cat build/signoff/lithe_gain.sim.law/spec/law/$(CORNER)/law.txt
 
 # any bench at one corner: make bench BENCH=bandwidth CORNER=ss_hot
-bench:
+bench: $(GDS)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest layout signoff

@@ -12,7 +12,11 @@ Bix vdd ix i = 0.5u * (1 - v(xnode))
 Rix vdd ix 500meg
 
 * CORE
-Xcore vdd 0 vexp ix 0 pexp_core
+* BIAS-PRESENT LINE
+* vi_ctrl's line: 1 uA into its PMOS diode, which holds the core's series PMOS on.
+Ibp bp 0 1u
+XMbpd bp bp vdd vdd sg13_hv_pmos w=1u l=4u
+Xcore vdd 0 vexp ix 0 bp pexp_core
 
 * VI_TAIL INPUT DEVICE
 Btail tail 0 v = v(vexp) + 0.7

@@ -17,7 +17,7 @@ Xtail vddtail 0 nbias vexp psrc ntail rtb vddtail 0 vi_tail
 
 * TRIM STRING
 * pins through 1k, set from the two's complement of the code on trim_code
-Xtrim vddtail 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
+Xtrim vddtail 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 nbias trim_dac
 Vtrim_code trim_code 0 0
 .func codebit(code, bit) = floor((code + 64*(code < 0))/2^bit) - 2*floor((code + 64*(code < 0))/2^(bit + 1))
 Btrim0 trim0_source 0 v = {vdd}*codebit(v(trim_code), 0)
@@ -54,7 +54,8 @@ Cloadn outn 0 1p
 set num_threads=1
 
 * T = H/(1 - H) with H = v(rt)/v(vexp), exact for this unity-feedback loop.
-* At t = 0, VEXP of 0.04, 0.15 and 0.70 V gives the lowest, middle and highest IE.
+* At t = 0, VEXP of 0.025, 0.15 and 0.70 V gives the lowest, middle and highest IE; 25.6 mV is
+* the lowest VEXP at ss_cold with the scale from VMID.
 * t = -32 at the lowest VEXP and t = +31 at the highest give the lowest and highest
 * IE of any code, so they bound the IE of every code that a trim search can find.
 * A crossover or phase that is not found leaves the preset value, which prints
@@ -63,10 +64,10 @@ setplot new
 set resultplot = $curplot
 let level = vector(5)
 let code = 0*vector(5)
-let level[0] = 0.04
+let level[0] = 0.025
 let level[1] = 0.15
 let level[2] = 0.70
-let level[3] = 0.04
+let level[3] = 0.025
 let level[4] = 0.70
 let code[3] = -32
 let code[4] = 31

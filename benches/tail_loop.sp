@@ -16,7 +16,7 @@ Xtail vdd 0 nbias vexp psrc ntail rtb vdd 0 vi_tail
 
 * TRIM STRING AT t = 0
 .include $ROOT/circuits/trim_dac.spice
-Xtrim vdd 0 rtb 0 0 0 0 0 0 trim_dac
+Xtrim vdd 0 rtb 0 0 0 0 0 0 nbias trim_dac
 
 * PSRC LOAD
 * The eight PMOS sources of the gain cell in wide mode, drains held where GP and GN sit.

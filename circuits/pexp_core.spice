@@ -1,10 +1,11 @@
-.subckt pexp_core VDD VSS VEXP IX ENN
+.subckt pexp_core VDD VSS VEXP IX ENN BP
 * The IP current of vi_ctrl enters at VEXP, the drain of M2.
 * IX is the converter node G2.
 
 * SUPPLY SWITCH
 * The converter, its replica and the start-up reference share one switch, so they see the same drop.
-XMSW vsw ENN VDD VDD sg13_hv_pmos w=8u l=0.4u ; under 1 mV at the largest converter current
+XMBP vcs BP VDD VDD sg13_hv_pmos w=20u l=0.4u ; bias present: on while vi_ctrl's Ib flows, starved without it
+XMSW vsw ENN vcs VDD sg13_hv_pmos w=8u l=0.4u ; under 1 mV at the largest converter current
 
 * CONVERTER
 * M7 and M8 are four 10 um segments each, in their own wells, so W/L = 1.5/40.

@@ -1,4 +1,4 @@
-.subckt trim_dac VDD VSS RTB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+.subckt trim_dac VDD VSS RTB TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 NBIAS
 
 * PIN BUFFERS
 * Each keeper holds an open or low pin at VSS while its inverter output is high, and lets go
@@ -112,7 +112,13 @@ XR5_31 bit5_31 foot VSS rppd w=1u l=18.3u
 * which a code found once at 27 C cannot follow: the held code moves 0.4 to 0.7 dB nearer 8.0 dB
 * at the cold and hot corners (trim_law, schematic). Its spread over process and supply is a
 * constant in dB that the search absorbs.
-XMfoot foot VDD VSS VSS sg13_hv_nmos w=1u l=13u ; about 45 kOhm at tt, 27 C (15 % of RT and the string at t = 0), -27 % at -40 C, +26 % at 85 C; its drop at the highest IE, about 0.1 V against 2.6 V of overdrive, moves it by under 2 %
+XMfoot foot VDD cut VSS sg13_hv_nmos w=1u l=13u ; about 45 kOhm at tt, 27 C (15 % of RT and the string at t = 0), -27 % at -40 C, +26 % at 85 C; its drop at the highest IE, about 0.1 V against 2.6 V of overdrive, moves it by under 2 %
+
+* BIAS CUT
+* An NMOS on NBIAS below the foot cuts IE and every copy of it when IBIAS is absent, where vi_tail's
+* OTA, with no bias, drives its follower fully on.
+XMcut cut NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ; saturates at about 20 times the highest IE, so its drop stays near 2 mV there
+Cw_cut cut VSS 5f ; estimated wire load
 
 * BYPASS SWITCHES
 * Each switch's width goes as 1/2^k, so its on-resistance is the same share of its segment

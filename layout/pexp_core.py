@@ -24,6 +24,7 @@ SIZES = {
     "M8R": ("p", 1.5, 10, 1),
     "MREF": ("p", 0.4, 10, 1),  # start-up reference, four series segments
     "MSW": ("p", 8, 0.4, 1),  # supply switch
+    "MBP": ("p", 20, 0.4, 1),  # bias-present series switch
 }
 
 # ROWS
@@ -93,7 +94,8 @@ REFERENCE = [
     ("MREF", "mref1", "g1", "mref2"),
     ("MREF", "mref2", "g1", "mref3"),
     ("MREF", "mref3", "g1", "vsw"),
-    ("MSW", "vsw", "ENN", "VDD"),
+    ("MSW", "vsw", "ENN", "vcs"),
+    ("MBP", "vcs", "BP", "VDD"),
 ]
 PULLDOWN_UPPER = [
     ("dummy", "M8", "IX"),
@@ -126,7 +128,7 @@ REGIONS = [
     ("ntap", ["g1", "IX"], [PULLDOWN_LOWER]),
     ("ntap", ["IX", "g1"], [PULLDOWN_UPPER]),
 ]
-PORTS = ["VDD", "VSS", "VEXP", "IX", "ENN"]
+PORTS = ["VDD", "VSS", "VEXP", "IX", "ENN", "BP"]
 
 # GRID
 SLOT_GAP = 1.7  # Activ to Activ between segments

@@ -11,7 +11,11 @@ Vscale scale_set 0 1
 Bip vdd vexp I = {core_sum}*v(scale_set)*(1 + v(x_set))/2
 Bix vdd ix I = {core_sum}*v(scale_set)*(1 - v(x_set))/2
 
-Xcore vdd 0 vexp ix 0 pexp_core
+* BIAS-PRESENT LINE
+* vi_ctrl's line: 1 uA into its PMOS diode, which holds the core's series PMOS on.
+Ibp bp 0 1u
+XMbpd bp bp vdd vdd sg13_hv_pmos w=1u l=4u
+Xcore vdd 0 vexp ix 0 bp pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

@@ -27,7 +27,12 @@ Rtrim5 trim5_source trim5 1k
 Istring 0 feed {string_current}
 Vsense feed rtb 0
 
-Xtrim vdd 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
+* NBIAS from a master diode, as vi_ctrl makes it, for the bias cut below the foot
+Ibias vdd nbias 1u
+XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode stack of vi_ctrl
+XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
+
+Xtrim vdd 0 rtb trim0 trim1 trim2 trim3 trim4 trim5 nbias trim_dac
 
 * Sparse 1.3, 200 iterations a point as in the channel's decks, and 1 TOhm from every node to
 * ground. With the string's foot, the bypassed segments' inner nodes gave singular-matrix

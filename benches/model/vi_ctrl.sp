@@ -18,7 +18,7 @@ Rctl ctl_source vctl 10k
 Vip ip 0 0.2
 Vix ix 0 {vdd/2}
 
-Xctrl vdd 0 ibias vmid vctl en ip ix nbias enp enn vi_ctrl
+Xctrl vdd 0 ibias vmid vctl en ip ix nbias enp enn bp vi_ctrl
 Ven en 0 {vdd}
 
 .option reltol=1e-4 klu

@@ -12,7 +12,7 @@ Vexp vexp_source 0 0.2
 Rexp vexp_source vexp 10k
 
 Xtail vdd 0 nbias vexp psrc ntail rtb vdd 0 vi_tail
-Xtrim vdd 0 rtb 0 0 0 0 0 0 trim_dac ; t = 0
+Xtrim vdd 0 rtb 0 0 0 0 0 0 nbias trim_dac ; t = 0
 * gates of the gain cell's sources and tail legs
 Cpsrc psrc 0 200f
 Cntail ntail 0 100f

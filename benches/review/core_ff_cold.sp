@@ -1,20 +1,22 @@
-pexp_core and vi_ctrl swept past the top of the control range, IBIAS at 0.9 uA
+pexp_core and vi_ctrl swept past the top of the control range, with the law's scale 10 % low
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias 0.9u
+Ibias vdd ibias 1u
 Rbias vdd ibias 500meg
 
 * CONTROL INPUTS
-Vmid mid_source 0 {vdd/2}
+* The scale is VMID·RD/RB, so VMID at 0.9 of VDD/2 takes it 10 % low, as 0.9 uA of IBIAS did
+* before the scale came from VMID.
+Vmid mid_source 0 {0.9*vdd/2}
 Rmid mid_source vmid 10k
 Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * BLOCKS
-Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn vi_ctrl
+Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn bp vi_ctrl
 Ven en 0 {vdd}
-Xcore vdd 0 vexp ix enn pexp_core
+Xcore vdd 0 vexp ix enn bp pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

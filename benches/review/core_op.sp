@@ -12,9 +12,9 @@ Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * BLOCKS
-Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn vi_ctrl
+Xctrl vdd 0 ibias vmid vctl en vexp ix nbias enp enn bp vi_ctrl
 Ven en 0 {vdd}
-Xcore vdd 0 vexp ix enn pexp_core
+Xcore vdd 0 vexp ix enn bp pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

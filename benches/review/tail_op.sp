@@ -8,9 +8,9 @@ Ibias vdd nbias 1u
 XMbiasa nbias nbias mbias 0 sg13_hv_nmos w=4u l=8u m=2 ; master diode of vi_ctrl
 XMbiasb mbias nbias 0 0 sg13_hv_nmos w=4u l=8u m=2
 
-Vexp vexp 0 0.03
+Vexp vexp 0 0.02
 Xtail vddtail 0 nbias vexp psrc ntail rtb vddtail 0 vi_tail
-Xtrim vddtail 0 rtb 0 0 0 0 0 0 trim_dac ; t = 0
+Xtrim vddtail 0 rtb 0 0 0 0 0 0 nbias trim_dac ; t = 0
 
 * IE AND COPY PROBES
 * Each probe unit has its drain held at its reference's drain, so it carries exactly

@@ -14,11 +14,11 @@ Vctl ctl_source mid_source 0
 Rctl ctl_source vctl 10k
 
 * BLOCKS
-Xctrl vdd_ctrl 0 ibias vmid vctl en ip_out ix_out nbias enp enn vi_ctrl
+Xctrl vdd_ctrl 0 ibias vmid vctl en ip_out ix_out nbias enp enn bp vi_ctrl
 Ven en 0 {vdd}
 Vip ip_out vexp 0
 Vix ix_out ix 0
-Xcore vdd_core 0 vexp ix enn pexp_core
+Xcore vdd_core 0 vexp ix enn bp pexp_core
 * gate of the vi_tail input pair
 Cload vexp 0 30f
 

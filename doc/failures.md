@@ -146,7 +146,7 @@ Cause: ENN was first buffered by two inverters from a bias sense node, an NMOS o
 
 Fix: ENN is taken from EN alone by a CMOS inverter, and the bias sense was taken out (see "Channel draws current with IBIAS absent").
 
-## Channel draws current with IBIAS absent (open)
+## Channel draws current with IBIAS absent
 
 Cause: with EN high and IBIAS absent, NBIAS falls to VSS and every NBIAS copy stops, but two parts keep drawing current. The core's converter and its replica are self-biased diode paths from VDD to VSS. In vi_tail the folded stage's output stage1 floats with no bias, the second stage drives the OTA's output high and the follower carries a current set only by the PSRC diode. The row bias_absent_current (at most 100 nA) stays open, with the figure of the landed design given in the pending list.
 
@@ -157,6 +157,8 @@ Attempt 2: a bias sense in vi_ctrl, an NMOS on NBIAS against a weak PMOS pull-up
 Attempt 3: no sense node, the converter returned to VSS through an NMOS foot whose gate is NBIAS, and the OTA's second stage switched by its own bias line pbias. The sweeps ran at full speed, but with the foot open the converter's diodes pulled IX and g1 up to VDD less a threshold, M1 and M2 conducted hard and the M3, M5, M6, M4 loop lit without IP: 5.5 to 14 uA with EN low and 21 to 41 uA with IBIAS absent. With the switch at the top and the sense only on it, the OTA's output still floated high on leakage, for 21 to 27 uA (powerdown, schematic).
 
 A sense whose output is a low-impedance line, a PMOS diode fed by an NBIAS copy as vi_tail's pbias is, would not slow Newton. It can switch the core's supply, but the OTA's output then needs a clamp that the same line can turn on, which none of the attempts had.
+
+Attempt 4, with the law's scale taken from VMID: the two devices of the plan's power-down section, an NMOS on NBIAS below the trim string's foot (w = 20 um, l = 1 um) and a PMOS in series with the core's supply switch, whose gate is a bias-present line BP from vi_ctrl (a copy of the servo's tail master into a PMOS diode), and an NMOS on NBIAS at the foot of RB. The first cut drew 0.19 to 8.7 uA (powerdown, extracted core, every corner). At ff_hot NBIAS still sat at 145 mV with IBIAS absent, the servo forced as much Ib as RB's foot passed there, and the series PMOS, about 200 times the line's diode, copied the line's residue into the core. At the other corners BP was still rising at the end of the 200 us transient, because the starved diode's own current charges it, so the series PMOS stayed partly on. A foot on NBIAS under the line's copy and a pull-up of about 0.1 uA on BP (a PMOS of 0.4 um by 300 um with its gate at VSS) brought the row to 7.8 to 22 nA at the five corners (powerdown, extracted core), with off_current 2.0 to 5.5 nA; the series PMOS and the switch then drop 1.3 and 0.7 mV at ff_cold at the top of the control range. With the series PMOS at 24 um in place of 20 um the drop would be 1.8 mV, but the planted fault m4_diode_on_m3 then lost its operating point at ss_hot, so it stays at 20 um.
 
 ## IBIAS pin stopped transients when the cut closed
 
@@ -230,3 +232,9 @@ Fix: every deck without a .noise analysis runs on ngspice's KLU solver. The deck
 Cause: the code found at 27 C, held at -40 C, left the gain at mid control 1.36 dB below 8.0 dB at ff_cold (trim_held, nominal, CI), within the ±1.5 dB of the row but with only 0.14 dB to spare. On CI's 20 mismatch samples of the trim_law testbench at ff_cold the held figure had a mean of -1.33 dB and a sigma of 0.10 dB, two samples read -1.51 and -1.53 dB, and the mean less 3 sigma was -1.62 dB. At ss_cold the mean was -1.21 dB, the sigma 0.07 dB and the worst -1.31 dB (`make trim-held`, which ran signoff/extra/trim_held.toml at the cold corners, extracted core). The drift comes from VEXP following the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, so a trim made once cannot hold it; the string and RT, all rppd, move IE by under 1 % between 27 C and -40 C.
 
 Fix (first attempt): the trim string now closes to VSS through an NMOS in triode with its gate at VDD (XMfoot in trim_dac, w = 1 um, l = 13 um, about 45 kOhm at tt and 27 C, 15 % of RT and the string at t = 0), and RT is shortened from 150 to 105 kOhm (six segments of 34.2 um), so the untrimmed total at 27 C is unchanged. The NMOS's resistance follows the channel's mobility: 27 % lower at -40 C and 26 % higher at 85 C (operating point of the device alone at tt, ss and ff), which raises IE in the cold and lowers it in the heat, against the gain's own drift. Nominal held gains moved from -1.17, +1.11, -1.36 and +0.89 dB to -0.66, +0.43, -0.99 and +0.67 dB at ss_cold, ss_hot, ff_cold and ff_hot, with the found codes unchanged (+11, +26, -6) and the span at the found code at ss_hot 15.31 dB against 15.32 dB (`signoff sim signoff/lithe_gain.toml trim_law --schematic`). On CI's 20 samples at the four corners away from 27 C (`make trim-held`, now at all four, extracted core) the worst sample reads -1.12 dB at ff_cold, and the mean less 3 sigma is -1.20 dB there (mean -1.03 dB, sigma 0.057 dB); the highest mean plus 3 sigma is +0.86 dB at ff_hot. The NMOS's spread over process and supply (about ±12 % of its resistance) is a constant in dB that the search absorbs. With the foot, the model's block run of trim_dac lost its operating point at ff_cold: nominal at t = +12 with 50 iterations a point, and with KLU at t = 0 even with 1000, after singular-matrix warnings at the inner nodes of bypassed segments; with Sparse and 200 iterations it then failed on mismatch sample 21 of `make model-spread`. It now runs Sparse with 200 iterations and 1 TOhm from every node to ground, which removed the warnings, held every code nominal and on that sample, and moved the resistances by under 1e-5 of themselves; `make model-spread` then passed.
+
+## Scale servo's phase margin
+
+Cause: the first servo in vi_ctrl, an NMOS pair of 20 um by 10 um with PMOS loads of 8 um by 20 um and 0.6 pF on its output, had a phase margin of 57.0 to 58.9 degrees over the corners (scale_loop), against 60. The loads' mirror pole lies near the crossover, at about 0.7 MHz.
+
+Fix: 2.4 pF on the output, in series with about 50 kOhm of rppd, whose zero takes back the mirror's phase: 73.0 to 79.1 degrees. Smaller loads (4 um by 10 um) also gave 72 degrees but an offset sigma of 1.13 mV over 20 samples at tt. The pair at 60 um by 12 um gives 0.58 mV, against the 2 mV at 3 sigma that the plan allows.
