@@ -88,7 +88,8 @@ Review of the signed-off channel
 
 Once every row was met, what landed was reviewed again, by reading and by runs that the design
 work never used (a mismatch draw on another seed, supply and gain-step runs). A review of the
-power-down and trim plan followed (P1 to P6). P1 to P3 and P5 are met by the gain trim.
+power-down and trim plan followed (P1 to P6). P1 to P3 and P5 are met by the gain trim, P4 by the
+bias-present line of the law's scale.
 
 ====  ============================================================  ========  ==============================================================  ==========================================
 Case  Failing case                                                  Severity  Fix                                                             Covered by
@@ -140,11 +141,51 @@ P3    A search at every corner hides temperature drift.             serious   Se
                                                                               NMOS foot whose resistance follows mobility, which takes 0.4    from 27 C)
                                                                               to 0.7 dB of the held code's drift at the cold and hot
                                                                               corners.
-P4    Every wake-up passed through the core's neutral state.        minor     Open. The core's supply switch closes on EN alone. A bias       wake_up (met), bias_absent_current
-                                                                              sense that closed it on NBIAS met every row but slowed the      (open, in the pending list)
-                                                                              DC sweeps past CI's time (failure notes).
+P4    Every wake-up passed through the core's neutral state.        minor     The core's supply switch is in series with a PMOS on vi_ctrl's  wake_up, bias_absent_current
+                                                                              bias-present line, a copy of the servo's Ib, so the core
+                                                                              closes on EN and on bias present.
 P5    A current-output trim DAC would triple the gate area on       minor     None needed once the trim is resistive.                         wake_up
       NBIAS.
 P6    The ideal IBIAS source drives a cut pin far above VDD.        minor     Every testbench with EN low at any time takes IBIAS from a      off_current, bias_absent_current, wake_up
                                                                               PMOS mirror output.
+====  ============================================================  ========  ==============================================================  ==========================================
+
+Review of the law's scale
+-------------------------
+
+The review of the channel with power-down (F1 to F5) and the plan for the law's scale (G1 to G10)
+led to Ib made from VMID. F2 and F5 stand as recorded in the plan: the law's margins and the
+low-power saving are later steps. F3 is the next step's fixture repair.
+
+====  ============================================================  ========  ==============================================================  ==========================================
+Case  Failing case                                                  Severity  Fix                                                             Covered by
+====  ============================================================  ========  ==============================================================  ==========================================
+F1    The law had no room for a bias current that is not exactly 1  serious   Ib made in vi_ctrl from VMID across RB, sixteen of RD's seven   law_ibias_span, law_ibias_error, the fault
+      uA: the span goes as 1/(RD·Ib) and Ib was a copy of IBIAS.              unit segments, by a single-stage servo; the control pair's      tail_sinks_on_nbias
+                                                                              tail sinks copy its master.
+F4    The channel drew 16 to 62 uA with EN high and IBIAS absent.   serious   NBIAS feet below RB, the trim string and the bias-present       bias_absent_current, off_current
+                                                                              line, and a PMOS on that line, with a weak pull-up, in series
+                                                                              with the core's supply switch (see G1, G3).
+G1    With IBIAS absent the servo would run the control pair and    serious   An NMOS on NBIAS at the foot of RB.                             bias_absent_current, off_current
+      the core's inputs.
+G2    The law's worst cases move to corners that CI does not run:   serious   A configuration of those two corners, run in CI.                law_crossed_error, law_crossed_span
+      ff at 3.0 V and -40 C for the law error, ss at 3.6 V and 85
+      C for the span.
+G3    The core would wait for NBIAS while IP and IX wait for VMID   serious   The core's series PMOS takes its gate from a copy of the        startup, startup_vmid_late, wake_up
+      and the servo.                                                          servo's tail master, so the core has no supply until Ib flows.
+G4    The change was missing from the CPU budget.                   serious   The IBIAS rows at the corners where each is worst, the late-    a timed clean-clone CI run
+                                                                              VMID start at ss_cold and ff_cold only, the new fault on a row
+                                                                              of two corners.
+G5    The scale's error budget watched the offset, the smaller      minor     The servo's input pair at 60 um by 12 um (0.58 mV offset sigma  scale_loop prints the offset; drawing in
+      term.                                                                   over 20 samples at tt) and the turnaround copy two units of     the next step
+                                                                              vi_tail's PSRC unit, to be drawn common-centroid with its
+                                                                              diode.
+G6    The lowest VEXP and IE fall below the checked values.         minor     tail_op checks the OTA input at 20 mV, and the loop runs at     tail_input_margin, ota_stability
+                                                                              VEXP = 25 mV.
+G7    The drawing table matched the tails to the IBIAS master.      minor     The servo's master feeds the tail sinks; the drawing follows    none yet
+                                                                              in the next step.
+G8    Stale figures of the AGC slopes and vi_ctrl's current.        minor     The datasheet states the supply power with the servo.           power
+G9    About twice RD would miss the span by 14 %.                   minor     RB/RD = 16/7 = 2.29 in whole unit segments.                     law rows
+G10   The triode rows lost their stress once IBIAS no longer moves  minor     The triode rows run with VMID at 0.9 of VDD/2, the scale 10 %   core_vexp_top, core_triode_ratio
+      x.                                                                      low.
 ====  ============================================================  ========  ==============================================================  ==========================================

@@ -17,7 +17,7 @@ The gain law comes from a MOS pseudo-exponential function generator (W. Liu and 
                                                                    +-----------+         +---------+
 ```
 
-A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, with x = Iin/Ib. The core returns VEXP = VS·(1 + x)/(1 - x). A two-stage Miller OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE form the tail of a weak-inversion NMOS pair and the PMOS current sources beside its diode-connected PMOS loads, whose own current IL comes from IBIAS. The gain is therefore a ratio of currents, IT/(2·IL) times a constant, and follows VEXP. NMOS source followers drive the outputs. The speed pin scales the tail, load and buffer currents by four together, so the gain does not move between the modes.
+A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, with x = Iin/Ib. Ib is VMID across RB, an rppd of sixteen of the degeneration RD's seven unit segments, held there by a servo in vi_ctrl, so the law's scale RD·Ib = VMID·RD/RB follows neither IBIAS nor the sheet resistance. The core returns VEXP = VS·(1 + x)/(1 - x). A two-stage Miller OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE form the tail of a weak-inversion NMOS pair and the PMOS current sources beside its diode-connected PMOS loads, whose own current IL comes from IBIAS. The gain is therefore a ratio of currents, IT/(2·IL) times a constant, and follows VEXP. NMOS source followers drive the outputs. The speed pin scales the tail, load and buffer currents by four together, so the gain does not move between the modes.
 
 ## Results
 
@@ -124,10 +124,10 @@ The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mir
 
 | block | file | contents |
 |---|---|---|
-| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, NMOS pair with RD between the sources, tail sinks of 1 uA matched to the master, PMOS copies at half scale, VCTL pull |
-| pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference; drawn |
+| vi_ctrl | circuits/vi_ctrl.spice | EN buffer and keeper, master NMOS diode stack for IBIAS (NBIAS) with its cut and hold switches, scale servo (NMOS-input OTA and follower holding VMID across RB, sixteen of RD's seven unit segments, with a foot on NBIAS) whose PMOS diode and copy feed the tail master, NMOS pair with RD between the sources, tail sinks copying the servo's master, PMOS copies at half scale, bias-present line BP (a copy of Ib into a PMOS diode with a weak pull-up, on a foot on NBIAS), VCTL pull |
+| pexp_core | circuits/pexp_core.spice, layout/pexp_core.py | triode pair M1/M2, cascoded saturated pair M3/M4, PMOS mirror M5/M6, PMOS converter M7/M8 and its replica in their own wells, start-up device, supply switch of the converter, replica and start-up reference in series with a PMOS on vi_ctrl's bias-present line BP; drawn |
 | vi_tail | circuits/vi_tail.spice, layout/vi_tail.py | folded two-stage Miller OTA with an rppd nulling resistor and a 1.4 pF cap_cmim, NMOS follower, RT of six rppd segments (105 kOhm) with its lower end RTB brought out to the trim, PSRC diode, cascoded NTAIL copy whose cascode bias is mirrored from PSRC, power-down clamps; drawn |
-| trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, closed to VSS through an NMOS foot held on by VDD whose resistance follows mobility against the gain's drift, pin inverters and keepers, switch drivers |
+| trim_dac | circuits/trim_dac.spice | string of 63 equal rppd units below RTB in binary segments of 1 to 32 units, each bypassed by an NMOS switch whose width goes as the inverse of its segment, closed to VSS through an NMOS foot held on by VDD whose resistance follows mobility against the gain's drift and an NMOS on NBIAS that cuts IE with IBIAS absent, pin inverters and keepers, switch drivers |
 | gain_cell | circuits/gain_cell.spice | weak-inversion NMOS pair, four switched legs of tail, PMOS sources, diode loads and IL sinks |
 | out_buf | circuits/out_buf.spice | NMOS source followers with four switched sink legs, buffered speed line, SPEED pull-down |
 
@@ -141,7 +141,7 @@ N-wells on different nets are kept at least 3.2 um apart. The kit's KLayout DRC 
 
 | block | area | wiring capacitance (Magic, C only) | least well spacing | sign-off alone |
 |---|---|---|---|---|
-| pexp_core | 19,523 um2 | 742 fF | 3.36 um | core_span, well_spacing, DRC, LVS |
+| pexp_core | 21,082 um2 | 761 fF | 3.36 um | core_span, well_spacing, DRC, LVS |
 | vi_tail | 17,546 um2 | 605 fF | 3.40 um | tail_stability, well_spacing, DRC, LVS |
 
 vi_tail's RT is six rppd segments of 34.2 um (105 kOhm), the untrimmed RT less the trim string and its foot at t = 0, with its lower end labelled RTB for the trim string. The wiring capacitance is the sum of the capacitors in signoff's extraction of the layout. Before the trim, 162 fF of vi_tail's 661 fF was Magic's count of the rppd bodies of RT and the nulling resistor, each extracted as a floating net, with no wiring over them. trim_dac is not drawn yet and is simulated from its schematic with estimated wire loads.
@@ -154,7 +154,7 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 
 | command | what it does |
 |---|---|
-| `make` | the law testbench at typical: gain against VCTL, its span and its worst distance from the best line |
+| `make` | the law testbench at typical: gain against VCTL, its span and its worst distance from the best line; it builds the drawn blocks' GDS first, and CI runs it on its fresh clone |
 | `make bench BENCH=noise CORNER=ss_hot` | one testbench at one corner |
 | `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
 | `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
@@ -182,6 +182,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, the crossed gate-strap fault and the M4 diode fault |
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability, well_spacing |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
+| signoff/lithe_gain_law_crossed.toml | models | the law error with fast devices at 3.0 V and -40 C and the span with slow devices at 3.6 V and 85 C, where the scale from VMID puts each at its worst |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
 | signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
 | signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
@@ -192,7 +193,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 The integrator's figures have no limit in the specification. Each is a stretch row with no bound and a goal on that row, so that a run that prints no figure fails, and the figure is recorded in the run's table.
 
-signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). Its other row is bias_absent_current, missed after three recorded attempts (design failures, "Channel draws current with IBIAS absent"). The THD stretch row is still missed at ss_cold (design failures).
+signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (design failures).
 
 That run spent 855 s on the rows of signoff/lithe_gain.toml, 308 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 

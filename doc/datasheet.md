@@ -21,14 +21,16 @@ The gain law comes from a MOS pseudo-exponential function generator (W. Liu and 
 
 The SPEED pin scales the gain cell's tail, its loads and the buffer's current by four together, so the gain stays put between the modes and only the bandwidth and the current change. The gain-trim DAC trim_dac hangs below RT in vi_tail, from the node RTB to VSS.
 
+The law's scale is RD·Ib, where RD is the control pair's degeneration and Ib its tail current. vi_ctrl makes Ib from VMID: a servo holds VMID across RB, an rppd of sixteen of RD's seven unit segments, so RD·Ib = VMID·RD/RB, a ratio of matched resistors times the mid-rail. The span and the law error then follow neither IBIAS nor the sheet resistance, but they do follow VDD through VMID. IBIAS still sets the gain cell's load current IL, the OTA, servo and buffer currents, and so the absolute gain before trim.
+
 ## Pins
 
 | pin | type | direction | range | source or load |
 |---|---|---|---|---|
 | VDD | supply | in | 3.0 to 3.6 V | |
 | VSS | ground | in | 0 V | |
-| IBIAS | analog current | in | 1.0 uA sunk by the IP | a current source from VDD, output resistance at least 500 MOhm |
-| VMID | analog voltage | in | VDD/2 | source resistance at most 10 kOhm |
+| IBIAS | analog current | in | 1.0 uA sunk by the IP; the law rows hold at 0.9 and 1.1 uA (law_ibias_error, law_ibias_span) | a current source from VDD, output resistance at least 500 MOhm |
+| VMID | analog voltage | in | VDD/2; the law's scale is proportional to it, and the span at ff_hot falls 0.16 dB for each 1 % that VMID is high (15.16 against 15.32 dB, law testbench with VMID moved 1 %, extracted core) | source resistance at most 10 kOhm; loaded by gates only (the control pair, the servo's input) and the VCTL pull |
 | VCTL | analog voltage | in | VMID - 0.5 V to VMID + 0.5 V | source resistance at most 10 kOhm; pulled to VMID inside by about 1.1 MOhm |
 | SPEED | static logic | in | VSS (low power) or VDD (wide) | pulled down inside by about 50 nA |
 | EN | static logic | in | VSS (power-down) or VDD (on) | held low inside by a keeper that lets go once the pin is driven high; 1 kOhm source in the testbenches |
@@ -115,7 +117,7 @@ The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at m
 
 ### Power-down
 
-Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With EN high and IBIAS absent the channel still draws 16.4 to 62.2 uA over the corners, an open row with its attempts among the design failures.
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With IBIAS absent and EN high, NBIAS falls to VSS: NBIAS feet below RB, below the trim string and below the bias-present line stop the servo's Ib, IE and the line. The core's supply passes through a PMOS whose gate is that line, a copy of Ib into a PMOS diode with a weak pull-up, so the core has no supply until Ib flows and waits for the servo at every wake-up. The channel then draws BIAS_ABSENT over the corners (row bias_absent_current).
 
 The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked). The run was made on the channel with power-down before the NBIAS hold was added back as a weak switch, which carries no current with EN high.
 
@@ -210,7 +212,7 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 
 | block | area | wiring capacitance (Magic, C only) |
 |---|---|---|
-| pexp_core | 19,523 um2 | 742 fF |
+| pexp_core | 21,082 um2 | 761 fF |
 | vi_tail | 17,546 um2 | 605 fF |
 
 ![pexp_core](pexp_core_layout.png) ![vi_tail](vi_tail_layout.png)
