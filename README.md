@@ -21,43 +21,48 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the gain trim and its foot (commit 114482c), which ran `signoff run` on every configuration in signoff/ and passed in 21.3 minutes and 134.5 CPU-minutes, user plus system (132.9 + 1.6), with nothing else running. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. signoff/lithe_gain.toml ended SIGNOFF OPEN, with bias_absent_current the one row missed, and the other configurations SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the law's scale taken from VMID (commit cec63d6), which ran `make` and then `signoff run` on every configuration in signoff/ and passed in 29.3 minutes and 177.3 CPU-minutes, user plus system (175.4 + 1.9), with nothing else running. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. Every configuration ended SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
-| gain_span, 20 samples a corner | at least 14 dB | 14.92 dB wide, 15.03 dB low-power, ss_hot samples 18 and 20 | met |
-| gain_span, mean less 3 sigma | at least 14 dB | 14.41 dB wide, 14.39 dB low-power, ss_hot | met |
-| law_error, 20 samples a corner | at most 1.0 dB | 0.77 dB wide, 0.75 dB low-power, ff_cold sample 2 | met |
-| law_error, mean plus 3 sigma | at most 1.0 dB | 0.88 dB wide, 0.82 dB low-power, ff_cold | met |
+| gain_span, 20 samples a corner | at least 14 dB | 14.78 dB wide, 15.00 dB low-power, ff_hot sample 7 | met |
+| gain_span, mean less 3 sigma | at least 14 dB | 14.39 dB wide, 14.52 dB low-power, ff_hot | met |
+| law_error, 20 samples a corner | at most 1.0 dB | 0.75 dB wide, 0.74 dB low-power, ss_cold sample 4 | met |
+| law_error, mean plus 3 sigma | at most 1.0 dB | 0.74 dB wide, 0.75 dB low-power, ss_cold | met |
 | bandwidth_wide | at least 1.5 MHz | 2.05 MHz, ss_hot | met |
 | bandwidth_low_power | at least 300 kHz | 586 kHz, ss_hot | met |
-| noise | at most 100 uVrms | 33.9 uVrms, ss_hot | met |
-| power (tt only) | at most 170 uW | 89.2 uW | met |
+| noise | at most 100 uVrms | 29.9 uVrms, ss_hot | met |
+| power (tt only) | at most 170 uW | 99.6 uW | met |
 | ota_stability | at least 60 deg | 66.6 deg, ff_hot | met |
-| startup, also from the dead core and the dead NTAIL copy | at most 100 us | 26.8 us, ff_hot | met |
-| function_typical, function_corners | at least 14 dB | 17.9 dB at tt, 15.55 dB at ss_hot | met |
-| model_agreement | at most 0.4 dB | 0.010 dB, ss_hot | met |
-| trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.056 dB, ss_hot | met |
-| off_current, EN low | at most 100 nA | 5.2 nA, tt | met |
-| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 62.2 uA, ff_cold | missed, open in the pending list |
-| wake_up, from power-down and from both dead states | at most 50 us | 15.6 us, ff_hot | met |
-| trim_residual, 27 C, nominal | within ±0.3 dB | -0.05 dB, ss process at 3.0 V | met |
-| trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.10 to +0.10 dB, 3 sigma -0.19 to +0.16 dB | met |
-| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -0.99 dB, ff_cold | met; with mismatch -1.12 to +0.79 dB over 20 samples at the four corners away from 27 C (`make trim-held`, SIGNOFF PASS) |
-| trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.45 dB and +5.58 dB, ff process at 3.6 V | met |
-| trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.250 dB | met |
-| trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.121 to 0.142 dB and 0.238 to 0.263 dB, 3 sigma 0.115 and 0.269 dB | met |
+| startup, also from the dead core and the dead NTAIL copy | at most 100 us | 23.4 us, ss_cold | met |
+| function_typical, function_corners | at least 14 dB | 17.7 dB at tt, 15.32 dB at ff_hot | met |
+| model_agreement | at most 0.4 dB | 0.014 dB, ff_cold | met |
+| trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.060 dB, ss_hot | met |
+| off_current, EN low | at most 100 nA | 5.5 nA, tt | met |
+| bias_absent_current, EN high, IBIAS absent | at most 100 nA | 22.0 nA, ff_hot | met |
+| wake_up, from power-down and from both dead states | at most 50 us | 23.2 us, ss_cold | met |
+| trim_residual, 27 C, nominal | within ±0.3 dB | +0.07 dB, tt | met |
+| trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.09 to +0.11 dB, 3 sigma -0.19 to +0.22 dB | met |
+| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; `make trim-held` was last run before the scale servo (-1.12 to +0.79 dB) |
+| trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.42 dB and +5.50 dB, ff process at 3.6 V | met |
+| trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.246 dB | met |
+| trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.125 to 0.137 dB and 0.236 to 0.251 dB, 3 sigma 0.121 and 0.257 dB | met |
 | trim_stability, t = -32 at the lowest IE and t = +31 at the highest | at least 60 deg | 67.1 deg, ff_hot | met |
-| trim_span, trim_law_error at the found code | at least 14 dB, at most 1.0 dB | 15.31 dB at ss_hot, 0.55 dB at ff_cold | met |
-| trim_thd at the found code (stretch) | at most -40 dB | -42.7 dB, ff_cold | met |
-| mode_step (stretch) | at most 0.5 dB | 0.23 dB, ff_cold | met |
-| thd (stretch) | at most -40 dB | -29.7 dB, ss_cold | missed |
-| supply power, low-power mode, maximum gain (no limit) | | 67.8 uW at tt, 43.9 to 111.5 uW over the corners | recorded |
-| supply power, low-power mode, mid gain (no limit) | | 41.3 uW at tt, 30.4 to 57.4 uW | recorded |
+| trim_span, trim_law_error at the found code | at least 14 dB, at most 1.0 dB | 15.37 dB at ff_hot, 0.42 dB at ss_cold | met |
+| trim_thd at the found code (stretch) | at most -40 dB | -42.5 dB, ff_cold | met |
+| mode_step (stretch) | at most 0.5 dB | 0.17 dB, ff_cold | met |
+| thd (stretch) | at most -40 dB | -29.5 dB, ss_cold | missed |
+| supply power, low-power mode, maximum gain (no limit) | | 78.5 uW at tt, 54.9 to 113.2 uW over the corners | recorded |
+| supply power, low-power mode, mid gain (no limit) | | 52.6 uW at tt, 37.8 to 74.4 uW | recorded |
 | VDD to output common mode at 10 kHz (no limit) | | -1.45 dB at tt, -1.61 to -1.32 dB | recorded |
-| VCTL input capacitance (no limit) | | 152.6 fF at tt, 151.8 to 153.5 fF | recorded |
+| VCTL input capacitance (no limit) | | 152.7 fF at tt, 151.7 to 153.8 fF | recorded |
+| law_ibias_span, IBIAS at 1.1 uA, ss_hot and ff_hot, nominal | at least 15.0 dB | 15.35 dB, ff_hot | met |
+| law_ibias_error, IBIAS at 0.9 uA, ss_cold and ff_cold, nominal | at most 0.7 dB | 0.49 dB, ss_cold | met |
+| law_crossed_error, ff at 3.0 V and -40 C; law_crossed_span, ss at 3.6 V and 85 C (signoff/lithe_gain_law_crossed.toml) | at most 0.7 dB, at least 15.0 dB | 0.43 dB, 15.24 dB | met |
+| scale_stability, the scale servo's loop | at least 60 deg | 72.9 deg, ff_hot | met |
+| startup_vmid_late, VMID 50 us after VDD, ss_cold and ff_cold | at most 100 us | 24.0 us, ss_cold | met |
 
-The trim found t = +11 at tt, +26 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.40, 3.53 and 8.78 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
 
 The planted faults were all caught in that run, and the start-up fault also on the schematic:
 
@@ -67,7 +72,8 @@ The planted faults were all caught in that run, and the start-up fault also on t
 | self_biased_cascode | vi_tail's NTAIL copy cascode fed from NTAIL again | startup | no start (1e6) at every corner, extracted in CI and on the schematic (`make startup-schematic`, run before the trim, SIGNOFF PASS) |
 | converter_switch_missing | pexp_core's converter tied to VDD | off_current | 3.3 to 12.6 uA |
 | trim_bits_swapped | TRIM0 and TRIM1 swapped where the channel connects trim_dac | trim_step, every code at tt | -0.24 dB |
-| ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement | 15.7 to 21.2 dB |
+| ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement | 15.4 to 21.2 dB |
+| tail_sinks_on_nbias | the control pair's tail sinks on NBIAS again, so Ib follows IBIAS | law_ibias_span | 14.04 dB at ss_hot |
 | m4_diode_on_m3 | M4's diode drawn on M3 in pexp_core | core_span of pexp_core alone | -0.41 to 0.07 dB at every corner |
 | gate_straps | crossed gate straps in the M1/M2 array of the pexp_core layout | LVS of pexp_core | mismatch |
 
@@ -92,7 +98,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-`make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
+The records below (`make model-spread`, `make spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots`) were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again on this channel. `make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
 
 ## Ports
 
@@ -116,7 +122,7 @@ An open VCTL gives mid gain. The speed, enable and trim inverters, the trim swit
 
 With EN low every current is off. vi_ctrl buffers EN into ENP and ENN, cuts the bias master from IBIAS and holds NBIAS at VSS through a long, weak switch, which turns off every NBIAS copy in the channel (a short hold stopped operating points at ss_cold, doc/failures.md, "Operating points at ss_cold"). The IBIAS pin then sinks nothing and rises to VDD, as a real reference output saturates there. ENN opens the one switch that feeds pexp_core's converter, replica and start-up reference, turns off vi_tail's second stage, and holds NTAIL and the OTA output at VSS. ENP holds PSRC and the OTA's first-stage output at VDD.
 
-With EN high and IBIAS absent the channel still draws current, because the core's converter is self-biased and vi_tail's OTA drives its follower with no bias. The row bias_absent_current stays open in signoff/pending, with its attempts in doc/failures.md.
+With EN high and IBIAS absent, NBIAS falls to VSS, and NBIAS feet below RB, below the trim string and below the bias-present line stop the servo's Ib, IE and the line; the core's supply passes through a PMOS on that line, which a weak pull-up turns off. The channel then draws 7.8 to 22.0 nA (bias_absent_current, CI). The attempts before this one are in the design failures ("Channel draws current with IBIAS absent").
 
 The testbenches that take EN low (powerdown, wake_up) take IBIAS from a PMOS mirror output (benches/mirror.inc), because an ideal current source would drive the cut pin hundreds of volts above VDD.
 
@@ -195,7 +201,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (design failures).
 
-That run spent 855 s on the rows of signoff/lithe_gain.toml, 308 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 1259 s on the rows of signoff/lithe_gain.toml, 339 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # lithe-gain datasheet
 
-lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 89 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only. A six-bit gain trim, set once at test, puts the gain at mid control within 0.3 dB of 8.0 dB at 27 C.
+lithe-gain is a baseband variable-gain amplifier for the receiver of a wake-up radio, on IHP SG13G2. Its gain in decibels is a straight line against one control voltage, over at least 14 dB at every corner, and the channel draws 100 uW at 3.3 V in its wide mode at maximum gain. It runs from 3.0 to 3.6 V over -40 to 85 C, takes its bias from one 1 uA reference current, and is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors only. A six-bit gain trim, set once at test, puts the gain at mid control within 0.3 dB of 8.0 dB at 27 C.
 
 The gain law comes from a MOS pseudo-exponential function generator (W. Liu and S.-I. Liu, "CMOS exponential function generator", Electronics Letters, 2003). A degenerated NMOS pair turns VCTL - VMID into the currents Ib + Iin and Ib - Iin, with x = Iin/Ib. Two triode NMOS devices, with their drain voltages held equal and one gate driven by a PMOS square-law converter, return VEXP = VS·(1 + x)/(1 - x), which stays close to VS·exp(2x) for |x| up to about 0.5. An OTA forces VEXP across the rppd resistor RT, so the exponential current is IE = VEXP/RT. Copies of IE set the tail of a weak-inversion NMOS pair and the current sources beside its diode loads, so the pair's gain is a ratio of currents, IT/(2·IL), and follows VEXP. Source followers drive the outputs.
 
@@ -72,7 +72,7 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim and its foot (commit 114482c), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim and its foot (commit cec63d6, with the law's scale from VMID), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
@@ -83,33 +83,38 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 
 | parameter | limit | typical | worst | where | source | run |
 |---|---|---|---|---|---|---|
-| gain span over the control range, wide mode | at least 14 dB | 17.98 dB (mean) | 14.92 dB | ss_hot, sample 18 | extracted | CI |
-| gain span, mean less 3 sigma | at least 14 dB | | 14.41 dB | ss_hot | extracted | CI |
-| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.33 dB (mean) | 0.77 dB | ff_cold, sample 2 | extracted | CI |
-| law error, mean plus 3 sigma | at most 1.0 dB | | 0.88 dB | ff_cold | extracted | CI |
-| gain span, low-power mode | at least 14 dB | 18.09 dB (mean) | 15.03 dB | ss_hot, sample 20 | extracted | CI |
-| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.39 dB | ss_hot | extracted | CI |
-| law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.75 dB | ff_cold, sample 2 | extracted | CI |
-| law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.82 dB | ff_cold | extracted | CI |
+| gain span over the control range, wide mode | at least 14 dB | 17.78 dB (mean) | 14.78 dB | ff_hot, sample 7 | extracted | CI |
+| gain span, mean less 3 sigma | at least 14 dB | | 14.39 dB | ff_hot | extracted | CI |
+| law error from the best line, wide mode, before trim | at most 1.0 dB | 0.34 dB (mean) | 0.75 dB | ss_cold, sample 4 | extracted | CI |
+| law error, mean plus 3 sigma | at most 1.0 dB | | 0.74 dB | ss_cold | extracted | CI |
+| gain span, low-power mode | at least 14 dB | 17.96 dB (mean) | 15.00 dB | ff_hot, sample 7 | extracted | CI |
+| gain span, low-power mode, mean less 3 sigma | at least 14 dB | | 14.52 dB | ff_hot | extracted | CI |
+| law error, low-power mode | at most 1.0 dB | 0.33 dB (mean) | 0.74 dB | ss_cold, sample 4 | extracted | CI |
+| law error, low-power mode, mean plus 3 sigma | at most 1.0 dB | | 0.75 dB | ss_cold | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, wide mode | at least 1.5 MHz | 2.41 MHz | 2.05 MHz | ss_hot | extracted | CI |
 | -3 dB bandwidth at maximum gain into 1 pF, low-power mode | at least 300 kHz | 700 kHz | 586 kHz | ss_hot | extracted | CI |
-| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.4 uVrms | 33.9 uVrms | ss_hot | extracted | CI |
-| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 89.2 uW | typical only | tt | extracted | CI |
-| supply power, low-power mode, maximum gain | none | 67.8 uW | 111.5 uW | ff_cold | extracted | CI |
-| supply power, low-power mode, mid gain | none | 41.3 uW | 57.4 uW | ff_cold | extracted | CI |
+| input-referred noise, 1 kHz to 1 MHz, maximum gain, wide mode | at most 100 uVrms | 22.7 uVrms | 29.9 uVrms | ss_hot | extracted | CI |
+| supply power, wide mode, maximum gain, IBIAS included | at most 170 uW | 99.6 uW | typical only | tt | extracted | CI |
+| supply power, low-power mode, maximum gain | none | 78.5 uW | 113.2 uW | ff_cold | extracted | CI |
+| supply power, low-power mode, mid gain | none | 52.6 uW | 74.4 uW | ff_cold | extracted | CI |
 | phase margin of the vi_tail loop | at least 60 deg | 74.9 deg | 66.6 deg | ff_hot | extracted | CI |
-| start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 23.1 us | 26.8 us | ff_hot | extracted | CI |
+| start-up after a 10 us or 1 ms VDD ramp, and from the dead core and the dead NTAIL copy | at most 100 us | 22.1 us | 23.4 us | ss_cold | extracted | CI |
+| start-up with VMID arriving 50 us after VDD | at most 100 us | | 24.0 us | ss_cold (run at ss_cold and ff_cold) | extracted | CI |
 | start-up, every block from its schematic | at most 100 us | 21.3 us | 25.1 us | ff_hot | schematic | startup-schematic |
-| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.89 dB | 15.55 dB | ss_hot | extracted | CI |
-| supply current with EN low | at most 100 nA | 5.2 nA | 5.2 nA | tt | extracted | CI |
-| supply current with EN high and IBIAS absent | at most 100 nA | 44.7 uA | 62.2 uA, missed | ff_cold | extracted | CI |
-| wake-up from EN rising and from both dead states | at most 50 us | 14.0 us | 15.6 us | ff_hot | extracted | CI |
-| gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.23 dB | ff_cold | extracted | CI |
-| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.9 dB | -29.7 dB, missed | ss_cold | extracted | CI |
+| channel span in a 100 kHz transient, five control points | at least 14 dB | 17.66 dB | 15.32 dB | ff_hot | extracted | CI |
+| supply current with EN low | at most 100 nA | 5.5 nA | 5.5 nA | tt | extracted | CI |
+| supply current with EN high and IBIAS absent | at most 100 nA | 9.1 nA | 22.0 nA | ff_hot | extracted | CI |
+| wake-up from EN rising and from both dead states | at most 50 us | 19.5 us | 23.2 us | ss_cold | extracted | CI |
+| gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.17 dB | ff_cold | extracted | CI |
+| THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.5 dB | -29.5 dB, missed | ss_cold | extracted | CI |
 | VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
-| VCTL input capacitance at mid control | none | 152.6 fF | 153.5 fF | over the corners | extracted | CI |
-| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.007 dB | 0.010 dB | ss_hot | model against extracted | CI |
-| model's prediction of the channel's gain with the code moved to t = +31 and only Rtrim moved in the model | at most 0.4 dB | 0.028 dB | 0.056 dB | ss_hot | model against extracted | CI |
+| VCTL input capacitance at mid control | none | 152.7 fF | 153.8 fF | over the corners | extracted | CI |
+| model's agreement with the channel's gain, five control points | at most 0.4 dB | 0.006 dB | 0.014 dB | ff_cold | model against extracted | CI |
+| model's prediction of the channel's gain with the code moved to t = +31 and only Rtrim moved in the model | at most 0.4 dB | 0.033 dB | 0.060 dB | ss_hot | model against extracted | CI |
+| gain span with IBIAS at 1.1 uA | at least 15.0 dB | | 15.35 dB | ff_hot (run at ss_hot and ff_hot) | extracted | CI |
+| law error with IBIAS at 0.9 uA | at most 0.7 dB | | 0.49 dB | ss_cold (run at ss_cold and ff_cold) | extracted | CI |
+| law error at ff, 3.0 V, -40 C; span at ss, 3.6 V, 85 C | at most 0.7 dB; at least 15.0 dB | | 0.43 dB; 15.24 dB | those two corners | extracted | CI |
+| phase margin of the scale servo | at least 60 deg | 75.8 deg | 72.9 deg | ff_hot | extracted | CI |
 | law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
 | gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.86 dB | ss_hot | model | model-spread |
 
@@ -117,7 +122,7 @@ The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at m
 
 ### Power-down
 
-Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With IBIAS absent and EN high, NBIAS falls to VSS: NBIAS feet below RB, below the trim string and below the bias-present line stop the servo's Ib, IE and the line. The core's supply passes through a PMOS whose gate is that line, a copy of Ib into a PMOS diode with a weak pull-up, so the core has no supply until Ib flows and waits for the servo at every wake-up. The channel then draws BIAS_ABSENT over the corners (row bias_absent_current).
+Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With IBIAS absent and EN high, NBIAS falls to VSS: NBIAS feet below RB, below the trim string and below the bias-present line stop the servo's Ib, IE and the line. The core's supply passes through a PMOS whose gate is that line, a copy of Ib into a PMOS diode with a weak pull-up, so the core has no supply until Ib flows and waits for the servo at every wake-up. The channel then draws 7.8 to 22.0 nA over the corners (row bias_absent_current, CI).
 
 The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked). The run was made on the channel with power-down before the NBIAS hold was added back as a weak switch, which carries no current with EN high.
 
@@ -222,4 +227,5 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
 - The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
 - The absolute gain at t = 0 moves over the corners as the section on gain over corners gives, and a trim made once at 27 C leaves its drift over temperature (section Gain trim). M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
+- The records of the sections Gain over corners and Gain trim (the trim testbench and `make trim-held`, `make trim-codes`, `make drift`, `make plots`), the mismatch record (`make spread`) and the model's spread were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again; the results table above is from the CI run on the channel with the scale from VMID.
 - The crossed-corner run was made on the first signed-off channel and was not run again on this one, nor was the characterisation run made on the channel with the trim. The mismatch record (spread run), the model's spread, the drift run, the trim-code record and the plots run were made again on the channel with the trim's foot.
