@@ -98,7 +98,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-The records below (`make model-spread`, `make spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots`) were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again on this channel. `make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
+The records below (`make model-spread`, `make spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots`) were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again on this channel. On the channel with the scale from VMID, the law testbench alone was run on 100 mismatch samples of seed 7 at the corners where the span and the law error are now worst (`signoff sim signoff/lithe_gain_law_crossed.toml law --corner C --samples 100 --seed 7`, and the same on signoff/lithe_gain.toml at ff_hot and ss_cold; extracted core): the span's mean less 3 sigma is 14.47 dB at ss, 3.6 V, 85 C (worst sample 14.71 dB) and 14.51 dB at ff_hot (worst 14.77 dB); the law error's mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C (worst 0.78 dB) and 0.71 dB at ss_cold (worst 0.73 dB). These runs are not in the mismatch record, which `make spread` writes. `make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
 
 ## Ports
 
