@@ -148,7 +148,7 @@ Fix: ENN is taken from EN alone by a CMOS inverter, and the bias sense was taken
 
 ## Channel draws current with IBIAS absent
 
-Cause: with EN high and IBIAS absent, NBIAS falls to VSS and every NBIAS copy stops, but two parts keep drawing current. The core's converter and its replica are self-biased diode paths from VDD to VSS. In vi_tail the folded stage's output stage1 floats with no bias, the second stage drives the OTA's output high and the follower carries a current set only by the PSRC diode. The row bias_absent_current (at most 100 nA) stays open, with the figure of the landed design given in the pending list.
+Cause: with EN high and IBIAS absent, NBIAS falls to VSS and every NBIAS copy stops, but two parts keep drawing current. The core's converter and its replica are self-biased diode paths from VDD to VSS. In vi_tail the folded stage's output stage1 floats with no bias, the second stage drives the OTA's output high and the follower carries a current set only by the PSRC diode. The row bias_absent_current (at most 100 nA) stood open through attempts 1 to 3 and is met by attempt 4.
 
 Attempt 1: the converter and its replica drew from a switch driven by the loop's own M5/M6 gate (see "Core runs and cycles with IBIAS absent").
 
