@@ -4,7 +4,7 @@
 
 * SUPPLY SWITCH
 * The converter, its replica and the start-up reference share one switch, so they see the same drop.
-XMBP vcs BP VDD VDD sg13_hv_pmos w=20u l=0.4u ; bias present: on while vi_ctrl's Ib flows, starved without it
+XMBP vcs BP VDD VDD sg13_hv_pmos w=20u l=0.4u ; bias present: on while vi_ctrl's Ib flows, starved without it; with the switch it dropped up to 2.0 mV (1.3 + 0.7 mV at ff_cold, top of the control range) in one schematic run on a copy of the law testbench, which no row holds
 XMSW vsw ENN vcs VDD sg13_hv_pmos w=8u l=0.4u ; under 1 mV at the largest converter current
 
 * CONVERTER

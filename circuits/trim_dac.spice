@@ -109,15 +109,15 @@ XR5_31 bit5_31 foot VSS rppd w=1u l=18.3u
 * FOOT
 * An NMOS in triode with its gate at VDD closes the string, always on. Its resistance follows
 * the channel's mobility, so IE rises at -40 C and falls at 85 C against the gain's own drift,
-* which a code found once at 27 C cannot follow: the held code moves 0.4 to 0.7 dB nearer 8.0 dB
-* at the cold and hot corners (trim_law, schematic). Its spread over process and supply is a
+* which a code found once at 27 C cannot follow: the held code moved 0.2 to 0.7 dB nearer 8.0 dB
+* at the cold and hot corners (trim_law, schematic, before the scale servo). Its spread over process and supply is a
 * constant in dB that the search absorbs.
 XMfoot foot VDD cut VSS sg13_hv_nmos w=1u l=13u ; about 45 kOhm at tt, 27 C (15 % of RT and the string at t = 0), -27 % at -40 C, +26 % at 85 C; its drop at the highest IE, about 0.1 V against 2.6 V of overdrive, moves it by under 2 %
 
 * BIAS CUT
 * An NMOS on NBIAS below the foot cuts IE and every copy of it when IBIAS is absent, where vi_tail's
 * OTA, with no bias, drives its follower fully on.
-XMcut cut NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ; saturates at about 20 times the highest IE, so its drop stays near 2 mV there
+XMcut cut NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ; W/L 20, forty times the NBIAS master's, sized by estimate to pass the highest IE with a small drop; the drop was not measured alone
 Cw_cut cut VSS 5f ; estimated wire load
 
 * BYPASS SWITCHES

@@ -64,7 +64,7 @@ XMSLB sgate sd VDD VDD sg13_hv_pmos w=8u l=20u ; servo load copy
 XMSTA stail NBIAS mst VSS sg13_hv_nmos w=4u l=8u ; servo tail 0.5 uA, half a master stack
 XMSTB mst NBIAS VSS VSS sg13_hv_nmos w=4u l=8u ; servo tail, source half
 XCS szero VSS cap_cmim w=40u l=40u ; about 2.4 pF on the OTA output sets the loop's crossover near 0.4 MHz
-XRS sgate szero VSS rppd w=0.5u l=100u ; about 50 kOhm, a zero that takes back the load mirror's phase: 73 deg at ff_hot against 64 deg without it (scale_loop)
+XRS sgate szero VSS rppd w=0.5u l=100u ; about 50 kOhm, a zero that takes back the load mirror's phase: 72.9 deg at worst (ff_hot) against 60.7 deg (ff_cold) with the same 2.4 pF and no resistor (scale_loop)
 XMFB fdrn sgate rbt VSS sg13_hv_nmos w=4u l=1u ; follower, as vi_tail's
 XMRBF rbf NBIAS VSS VSS sg13_hv_nmos w=40u l=0.5u ; RB's foot on NBIAS: no Ib without IBIAS or with EN low; 0.74 mV at tt (0.05 % of VMID)
 XMPB fdrn fdrn VDD VDD sg13_hv_pmos w=4u l=8u m=2 ; Ib diode, two units of vi_tail's PSRC unit
@@ -79,7 +79,7 @@ XMIBB mib nib VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; tail master, source half
 XMBPA BP nib mbp VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib copy, the master's stack, drain half
 XMBPB mbp nib mbf VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib copy, source half
 XMBPF mbf NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ; line foot on NBIAS: with IBIAS absent the line carries at most 8 times the master's leakage, whatever Ib the servo keeps
-XMBPU BP VSS VDD VDD sg13_hv_pmos w=0.4u l=300u ; pull-up of about 0.1 uA, which takes BP to VDD once the line carries less, instead of the diode's own slow decay
+XMBPU BP VSS VDD VDD sg13_hv_pmos w=0.4u l=300u ; pull-up of about 0.1 uA by estimate from its size (not measured), which takes BP to VDD once the line carries less, instead of the diode's own slow decay
 XMBPD BP BP VDD VDD sg13_hv_pmos w=1u l=4u ; line diode, narrow for a large overdrive on the core's series PMOS
 XRB1 rbt rb1 VSS rppd w=0.5u l=200u ; RB, sixteen unit segments of RD
 XRB2 rb1 rb2 VSS rppd w=0.5u l=200u ; RB segment
