@@ -238,3 +238,9 @@ Fix (first attempt): the trim string now closes to VSS through an NMOS in triode
 Cause: the first servo in vi_ctrl, an NMOS pair of 20 um by 10 um with PMOS loads of 8 um by 20 um and 0.6 pF on its output, had a phase margin of 57.0 to 58.9 degrees over the corners (scale_loop), against 60. The loads' mirror pole lies near the crossover, at about 0.7 MHz.
 
 Fix: 2.4 pF on the output, in series with about 50 kOhm of rppd, whose zero takes back the mirror's phase: 73.0 to 79.1 degrees. Smaller loads (4 um by 10 um) also gave 72 degrees but an offset sigma of 1.13 mV over 20 samples at tt. The pair at 60 um by 12 um gives 0.58 mV, against the 2 mV at 3 sigma that the plan allows.
+
+## Series PMOS of the core drawn at half its width
+
+Cause: the first layout of pexp_core's series PMOS on BP gave it a fourth field of 2 in the device table, read as two series segments of half the width, so LVS reported W = 10 um against the schematic's 20 um (`signoff run signoff/pexp_core.toml`).
+
+Fix: one segment of 20 um; LVS and the block's faults passed.
