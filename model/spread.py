@@ -12,12 +12,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/lithe_gain.toml"
 
-# bench, corner where its figures are worst, rows judged on the bench
+# the law rows with mismatch at the crossed corners, where the scale from VMID puts them at their worst
+CROSSED_CONFIG = "signoff/extra/law_crossed_spread.toml"
+
+# configuration, bench, corner where its figures are worst, rows judged on the bench. With the law's
+# scale taken from VMID the span is shortest at ff_hot and the law error largest at ss_cold among
+# the channel's corners, and at ss, 3.6 V, 85 C and ff, 3.0 V, -40 C over the specification's ranges.
 DRAWS = [
-    ("law", "ss_hot", ["gain_span", "law_error"]),
-    ("law", "ff_cold", ["gain_span", "law_error"]),
-    ("law_low_power", "ss_hot", ["gain_span_low_power", "law_error_low_power"]),
-    ("law_low_power", "ff_cold", ["gain_span_low_power", "law_error_low_power"]),
+    (CONFIG, "law", "ff_hot", ["gain_span", "law_error"]),
+    (CONFIG, "law", "ss_cold", ["gain_span", "law_error"]),
+    (CROSSED_CONFIG, "law", "ss_hot_3v6", ["gain_span"]),
+    (CROSSED_CONFIG, "law", "ff_cold_3v0", ["law_error"]),
+    (CONFIG, "law_low_power", "ff_hot", ["gain_span_low_power", "law_error_low_power"]),
+    (CONFIG, "law_low_power", "ss_cold", ["gain_span_low_power", "law_error_low_power"]),
 ]
 
 # benches whose rows are two-sided, recorded by signoff's own verdicts alone, each row at its own corners
@@ -111,12 +118,12 @@ def main(argv):
     parser.add_argument("record", help="the Markdown file to write")
     args = parser.parse_args(argv)
 
-    limits = read_limits(CONFIG)
     lines = []
     verdict_lines = []
     netlists = set()
-    for bench, corner, names in DRAWS:
-        rows, kinds, verdicts = simulate(bench, corner, args.samples, args.seed)
+    for config, bench, corner, names in DRAWS:
+        limits = read_limits(config)
+        rows, kinds, verdicts = simulate(bench, corner, args.samples, args.seed, config)
         netlists |= kinds
         verdict_lines += [f"- {bench} at {corner}: {line[4:]}" for line in verdicts if "3sigma" in line]
         for name in names:
@@ -156,7 +163,10 @@ def main(argv):
         "",
         "This record is written by `make spread` (model/spread.py), which runs "
         f"`signoff sim {CONFIG} BENCH --corner CORNER --samples {args.samples} --seed {args.seed}` "
-        "for the law testbenches in both modes at the corner where each figure is worst. "
+        "for the law testbenches in both modes at the corners where each figure is worst among the channel's "
+        f"corners, and the same for the wide-mode law with {CROSSED_CONFIG} at the crossed corners "
+        "ss_hot_3v6 (slow devices, 3.6 V, 85 C) and ff_cold_3v0 (fast devices, 3.0 V, -40 C), where the "
+        "law's scale from VMID puts the span and the law error at their worst over the specification's ranges. "
         f"The seed differs from the fixed draw of CI. Netlist: {netlist}. "
         "Figures are in dB, sigma is the sample standard deviation, and a miss is a sample beyond the specification's limit.",
         "",
