@@ -18,8 +18,11 @@ end
 let side_peak = input_peak/2
 alter @vinp[sin] = [ 0 $&side_peak 100k ]
 
-* FIVE PERIODS AFTER 50 us OF SETTLING
-tran 10n 100u 50u
+* THREE PERIODS AFTER 10 us OF SETTLING
+* As in the trim_law testbench. Against five periods after 50 us at 10 ns, the THD
+* moved by at most 0.15 dB (ff_hot) and the output level by 0.05 % at the five
+* corners (schematic with the extracted core), at under half the CPU time.
+tran 20n 40u 10u
 .include $ROOT/benches/thd_measure.inc
 .endc
 .end
