@@ -3,7 +3,7 @@ lithe_gain startup: VDD ramps of 10 us and 1 ms, late IBIAS and VCTL, and releas
 * Tighter current and charge tolerances: with the defaults the 10 us and 1 ms ramps
 * end with a timestep too small at the EN pin at ff_cold, while the channel starts.
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-17 klu
-.param settled=0 ramp=10u dead_core=0 dead_copy=0
+.param settled=0 ramp=10u dead_core=0 dead_copy=0 dead_servo=0
 .param release={10u + ramp + 50u}
 
 * RAMPED SOURCES

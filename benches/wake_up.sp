@@ -2,7 +2,7 @@ lithe_gain wake_up: EN rising, and releases from the dead states, to the DC refe
 .include $ROOT/benches/sources.inc
 .include $ROOT/benches/mirror.inc
 .option method=gear reltol=1e-4 klu
-.param settled=0 dead_core=0 dead_copy=0 hold_until=10u
+.param settled=0 dead_core=0 dead_copy=0 dead_servo=0 hold_until=10u
 .include $ROOT/benches/holds.inc
 
 * EN rises at 10 us with a 10 ns edge; settled=1 holds it high throughout
@@ -29,11 +29,12 @@ set common_dc_text = "$&common_dc"
 set dc_vgs_text = "$&dc_vgs"
 set worst_text = "0"
 
-* THREE WAKE-UPS
-* From power-down, from the core's dead state and from the NTAIL copy's dead state,
-* each timed from 10 us until IE, NTAIL and the output common mode stay within 1 %
-* of the DC reference. One still outside at the end reads 1e6.
-foreach case 1 2 3
+* FOUR WAKE-UPS
+* From power-down, from the core's dead state, from the NTAIL copy's dead state and
+* from the scale servo's dead state (its follower's gate at VSS, so Ib is off), each
+* timed from 10 us until IE, NTAIL and the output common mode stay within 1 % of the
+* DC reference. One still outside at the end reads 1e6.
+foreach case 1 2 3 4
   if $case = 1
     alterparam settled=0
   end
@@ -44,6 +45,10 @@ foreach case 1 2 3
   if $case = 3
     alterparam settled=1
     alterparam dead_copy=1
+  end
+  if $case = 4
+    alterparam settled=1
+    alterparam dead_servo=1
   end
   reset
   tran 20n 110u 0 100n
@@ -64,6 +69,7 @@ foreach case 1 2 3
   end
   alterparam dead_core=0
   alterparam dead_copy=0
+  alterparam dead_servo=0
 end
 
 * DEAD REFERENCE
