@@ -175,10 +175,11 @@ G3    The core would wait for NBIAS while IP and IX wait for VMID   serious   Th
       and the servo.                                                          servo's tail master, so the core has no supply until Ib flows.
 G4    The change was missing from the CPU budget.                   serious   The IBIAS rows at the corners where each is worst, the late-    a timed clean-clone CI run
                                                                               VMID start at ss_cold and ff_cold only, the new fault on a row
-                                                                              of two corners.
-G5    The scale's error budget watched the offset, the smaller      minor     The servo's input pair at 60 um by 12 um (0.58 mV offset sigma  scale_loop prints the offset; drawing in
-      term.                                                                   over 20 samples at tt) and the turnaround copy two units of     the next step
-                                                                              vi_tail's PSRC unit, to be drawn common-centroid with its
+                                                                              of two corners; the THD testbench runs three periods after 10
+                                                                              us, and two faults run on rows at tt alone.
+G5    The scale's error budget watched the offset, the smaller      minor     The servo's input pair at 60 um by 12 um (0.58 mV offset sigma  scale_offset_3sigma (at most 2 mV at 3
+      term.                                                                   over 20 samples at tt) and the turnaround copy two units of     sigma, every corner); drawing in the
+                                                                              vi_tail's PSRC unit, to be drawn common-centroid with its       next step
                                                                               diode.
 G6    The lowest VEXP and IE fall below the checked values.         minor     tail_op checks the OTA input at 20 mV, and the loop runs at     tail_input_margin, ota_stability
                                                                               VEXP = 25 mV.
