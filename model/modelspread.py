@@ -18,7 +18,7 @@ from spread import channel_label, drawn_cells  # noqa: E402
 
 CONFIG = "signoff/extra/model_spread.toml"
 RUN = Path("build/signoff/lithe_gain_model_spread")
-CORNERS = ("ss_hot", "ff_cold")
+CORNERS = ("ff_hot", "ss_cold")
 SPAN_MIN = 14.0    # dB, the specification's gain span
 ERROR_MAX = 1.0    # dB, the specification's law error
 SWEEP = np.linspace(-0.5, 0.5, 21)
@@ -173,7 +173,7 @@ def write_record(path, results, channel, parameters, draws, seed, verdict):
         "# Untrimmed mismatch spread of the gain law, from the model",
         "",
         f"This record is written by `make model-spread` (model/modelspread.py). It runs `signoff run {CONFIG}`,",
-        "which makes the model testbench's block runs at ss_hot and ff_cold, once without mismatch and on "
+        "which makes the model testbench's block runs at ff_hot and ss_cold, once without mismatch and on "
         f"{len(next(iter(results.values()))[2])} mismatch samples of signoff's fixed draw. Each block run of a "
         f"sample has its own seed, so the blocks of one sample are independent draws. {netlist} "
         "Each sample's block runs are refitted on the nominal run's departures, and the spread of those "

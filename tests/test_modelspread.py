@@ -43,9 +43,10 @@ def test_a_value_on_the_limit_is_no_miss():
 
 def test_record_reads():
     rows, label = modelspread.channel_spread(CASES / "mismatch_record.md")
-    assert rows[("gain_span", "ss_hot")] == (100, 15.544, 0.240, 15.016)
-    assert rows[("law_error", "ff_cold")] == (100, 0.553, 0.079, 0.761)
-    assert ("gain_span_low_power", "ss_hot") not in rows
+    assert rows[("gain_span", "ff_hot")] == (100, 15.408, 0.300, 14.767)
+    assert rows[("law_error", "ss_cold")] == (100, 0.525, 0.062, 0.728)
+    assert rows[("law_error", "ff_cold_3v0")] == (100, 0.515, 0.074, 0.784)
+    assert ("gain_span_low_power", "ff_hot") not in rows
     assert label == "channel, pexp_core and vi_tail extracted"
 
 
@@ -59,9 +60,9 @@ def test_schematic_record_is_named_so(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("| law_error | ff_cold | at most 1 | 100 | 0.553 |", "| law_error | ff_cold | at most 1 | 100 | 0.5x3 |",
-     "no law_error row at ff_cold"),
-    ("| gain_span | ss_hot |", "| gain_span | ss_hot_ |", "no gain_span row at ss_hot"),
+    ("| law_error | ss_cold | at most 1 | 100 | 0.525 |", "| law_error | ss_cold | at most 1 | 100 | 0.5x5 |",
+     "no law_error row at ss_cold"),
+    ("| gain_span | ff_hot |", "| gain_span | ff_hot_ |", "no gain_span row at ff_hot"),
     ("Netlist: pexp_core and vi_tail from their extracted layouts", "Netlist: unknown", "no netlist named"),
 ])
 def test_garbled_record_fails(tmp_path, old, new, words):
