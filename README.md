@@ -43,7 +43,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | wake_up, from power-down and from both dead states | at most 50 us | 23.2 us, ss_cold | met |
 | trim_residual, 27 C, nominal | within ±0.3 dB | +0.07 dB, tt | met |
 | trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.09 to +0.11 dB, 3 sigma -0.19 to +0.22 dB | met |
-| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; `make trim-held` was last run before the scale servo (-1.12 to +0.79 dB) |
+| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; -1.14 to +0.73 dB over CI's 20 samples at the four corners away from 27 C (`make trim-held`) |
 | trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.42 dB and +5.50 dB, ff process at 3.6 V | met |
 | trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.246 dB | met |
 | trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.125 to 0.137 dB and 0.236 to 0.251 dB, 3 sigma 0.121 and 0.257 dB | met |
@@ -79,18 +79,19 @@ The planted faults were all caught in that run, and the start-up fault also on t
 
 ### Crossed corners
 
-The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml`, SIGNOFF PASS). That run was made on the first signed-off channel, before power-down and the wider triode pair, and was not made again. Its worst figures were:
+The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml` on the channel with the scale from VMID, SIGNOFF PASS, 4.2 minutes and 16 CPU-minutes). signoff noted that the operating points of the vi_ctrl sweep and of the start-up testbench converged at some of these corners only by ngspice's transient fallback. The two crossings where the scale from VMID puts the span and the law error at their worst, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, are held in CI by signoff/lithe_gain_law_crossed.toml. The worst figures of the six crossings were:
 
 | figure | limit | worst | where |
 |---|---|---|---|
-| law.span_db | at least 14 dB | 15.35 dB | ff, 3.6 V, 85 C, res wcs |
-| law.error_db | at most 1.0 dB | 0.41 dB | ss, 3.0 V, -40 C, res bcs |
-| core.span_db (pexp_core alone) | at least 14 dB | 14.57 dB | ff, 3.6 V, 85 C, res wcs |
-| tail_loop.phase_margin_deg (vi_tail alone) | at least 60 deg | 67.6 deg | ss, 3.0 V, 85 C, res bcs |
-| vi_ctrl_sweep.x_low, x_high | beyond -0.40 and 0.40 | -0.451, 0.459 | ff, 3.6 V, 85 C, res wcs |
+| law.span_db | at least 14 dB | 15.60 dB | ff, 3.6 V, 85 C, res wcs |
+| law.error_db | at most 1.0 dB | 0.46 dB | ss, 3.0 V, -40 C, res bcs |
+| core.span_db (pexp_core alone) | at least 14 dB | 14.60 dB | ff, 3.6 V, 85 C, res wcs |
+| tail_loop.phase_margin_deg (vi_tail alone) | at least 60 deg | 66.5 deg | ss, 3.0 V, 85 C, res bcs |
+| vi_ctrl_sweep.x_low, x_high | beyond -0.40 and 0.40 | -0.455, 0.461 | ff, 3.6 V, 85 C, res wcs |
+| vi_ctrl_sweep tail sinks' least drain-source voltage | at least 100 mV | 273 mV | ss, 3.0 V, -40 C, res bcs |
 | cell_ac.bw_wide_mhz, bw_low_power_khz | 1.5 MHz, 300 kHz | 2.04 MHz, 584 kHz | ss, 3.0 V, 85 C, res bcs |
-| cell_copy.ratio_error_pct | within 1 % | -0.33 % | ss, 3.0 V, -40 C, res bcs |
-| startup.settle_us | at most 100 us | 25.6 us | ff, 3.6 V, 85 C, res wcs |
+| cell_copy.ratio_error_pct | within 1 % | +0.42 % | ff, 3.6 V, 85 C, res wcs |
+| startup.settle_us | at most 100 us | 27.4 us | ff, 3.6 V, 85 C, res wcs |
 
 ## Gain-law model
 
@@ -98,7 +99,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-The records below (`make model-spread`, `make spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots`) were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again on this channel. On the channel with the scale from VMID, the law testbench alone was run on 100 mismatch samples of seed 7 at the corners where the span and the law error are now worst (`signoff sim signoff/lithe_gain_law_crossed.toml law --corner C --samples 100 --seed 7`, and the same on signoff/lithe_gain.toml at ff_hot and ss_cold; extracted core): the span's mean less 3 sigma is 14.47 dB at ss, 3.6 V, 85 C (worst sample 14.71 dB) and 14.51 dB at ff_hot (worst 14.77 dB); the law error's mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C (worst 0.78 dB) and 0.71 dB at ss_cold (worst 0.73 dB). These runs are not in the mismatch record, which `make spread` writes. `make model-spread` and `make spread` were run again on the channel with the trim's foot, at t = 0 (the model's spread record, 40 block samples at ss_hot and ff_cold and 10,000 drawn channels; the mismatch record, 100 samples of seed 7; extracted core). Against the channel's own samples, the model's drawn law-error sigma is 0.022 dB against the channel's 0.021 dB at ss_hot, and 0.101 dB against 0.113 dB at ff_cold, where the means are 0.549 dB and 0.565 dB. Two of the 10,000 drawn channels at ff_cold exceed 1.0 dB, the worst at 1.021 dB. On the channel's 100 samples every 3-sigma row holds, the closest being the wide-mode law error at ff_cold (mean plus 3 sigma 0.905 dB) and the wide-mode span at ss_hot (mean less 3 sigma 14.79 dB). The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.11 and +0.11 dB, with its mean plus and less 3 sigma within ±0.18 dB, the carry step at least 0.118 dB and the top step at most 0.263 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.17 dB (ff_cold) and +0.81 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.22 dB at ff_cold and its mean plus 3 sigma +0.80 dB at ff_hot.
+The records below were made again on the channel with the scale from VMID, at t = 0, with pexp_core and vi_tail extracted: `make spread` (27.0 minutes and 177 CPU-minutes on 8 cores, with other runs beside it), `make model-spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots` and `make crossed`. The mismatch record holds the law testbench on 100 samples of seed 7 at ff_hot and ss_cold, where the span and the law error are worst among the channel's corners, and, through signoff/extra/law_crossed_spread.toml, at ss, 3.6 V, 85 C and ff, 3.0 V, -40 C, where they are worst over the specification's ranges. The span's mean less 3 sigma is 14.47 dB at ss, 3.6 V, 85 C (worst sample 14.71 dB) and 14.51 dB at ff_hot (worst 14.77 dB); the law error's mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C (worst 0.78 dB) and 0.71 dB at ss_cold (worst 0.73 dB). In low-power mode they are 14.55 dB at ff_hot and 0.73 dB at ss_cold. No sample misses a limit. The model's spread record builds 10,000 channels from 40 block samples at ff_hot and ss_cold. Its drawn spread is narrower than the channel's own 100 samples: the span's sigma at ff_hot is 0.234 dB against 0.300 dB (mean less 3 sigma 14.65 against 14.51 dB), and the law error's sigma at ss_cold 0.049 dB against 0.062 dB (mean plus 3 sigma 0.66 against 0.71 dB), so the channel's own draw, not the model's, is the one that sets the margins. No drawn channel misses a limit; the worst reads 14.45 dB and 0.99 dB. The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.12 and +0.11 dB, with its mean plus and less 3 sigma within ±0.21 dB, the carry step at least 0.116 dB and the top step at most 0.256 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.18 dB (ff_cold) and +0.76 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.20 dB at ff_cold and its mean plus 3 sigma +0.78 dB at ff_hot. On CI's 20 samples (`make trim-held`) it stays within -0.73 and -0.41 dB at ss_cold, +0.37 and +0.57 dB at ss_hot, -1.14 and -0.93 dB at ff_cold (mean less 3 sigma -1.18 dB) and +0.58 and +0.73 dB at ff_hot (mean plus 3 sigma +0.78 dB).
 
 ## Ports
 
@@ -165,16 +166,16 @@ The pictures are written by the layout scripts when given `-rd png=doc/NAME_layo
 | `make layout` | the GDS of pexp_core and vi_tail, in build/gds/ |
 | `make test` | pytest, the layouts, then `signoff run` on every configuration in signoff/ (what CI runs) |
 | `make review` | `signoff run` on the design review's block rows alone |
-| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, and the trim's sampled rows and the held-code gain at ff_cold and ff_hot on the same draw, recorded in doc/mismatch.md (54 minutes and 385 CPU-minutes on 8 cores, with other runs beside it in its first 15 minutes) |
+| `make spread` | the law testbenches on 100 mismatch samples of seed 7 at their worst corners, the channel's and the crossed ones of signoff/extra/law_crossed_spread.toml, and the trim's sampled rows and the held-code gain at ff_cold and ff_hot on the same draw, recorded in doc/mismatch.md (27 minutes and 177 CPU-minutes on 8 cores, with other runs beside it) |
 | `make contributors CORNER=ff_cold` | the law's mismatch spread split by block and device group, on the schematic (a design aid; nothing is judged) |
 | `make crossed` | each block's shortest testbench at crossed corners, outside CI |
 | `make plots` | the datasheet's curves at the five corners, nominal, into doc/ (about 2 minutes) |
-| `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels, recorded in doc/model_spread.md (about 6 minutes) |
+| `make model-spread` | the model's untrimmed law spread from 40 block mismatch samples and 10,000 drawn channels at ff_hot and ss_cold, recorded in doc/model_spread.md (about 5 minutes) |
 | `make drift` | `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures from -40 to 85 C, recorded in doc/drift.md (about 1 minute) |
 | `make startup-schematic` | `signoff run signoff/extra/schematic_startup.toml`, the start-up row and the planted self-biased cascode on the schematic of every block |
 | `make trim-codes` | `signoff run signoff/extra/trim_codes.toml`, the gain at mid control at all 64 trim codes at each corner's own temperature, recorded with the run's rows, misses too, in doc/trim_codes.md |
 | `make trim-held` | `signoff run signoff/extra/trim_held.toml`, the held-code gain on CI's 20 mismatch samples at ss_cold, ss_hot, ff_cold and ff_hot |
-| `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (about 115 CPU-minutes) |
+| `make characterise` | `signoff run signoff/extra/characterisation.toml`, the integrator's figures that do not fit in CI (offset and supply rejection on 20 mismatch samples, gain-step settling, output swing at 1 % THD), recorded in doc/characterisation.md (4 minutes and 23 CPU-minutes on 8 cores in its last run) |
 
 The testbenches are plain ngspice decks in benches/, and the model testbench's block runs are decks in benches/model/. The Python scripts use numpy, scipy and matplotlib, and their tests pytest. model/lawfit.py fits the gain's least-squares line in dB against VCTL and prints span_db and error_db. The law and modes testbenches measure the gain as the incremental gain of one DC sweep between -0.5 mV and +0.5 mV of differential input, because every AC run or new sweep solves its operating point from scratch, which costs as much as some two hundred sweep points at ss_cold. Every deck without a .noise analysis sets ngspice's KLU solver, which runs the channel's decks two to three times faster than Sparse 1.3 with the same figures to four digits (doc/failures.md, "CI past 30 minutes with the gain trim"). The decks with a .noise analysis keep Sparse 1.3, because .noise reads wrong with KLU. The trim testbenches step the TRIM pins through the 64 codes in Gray order in two DC sweeps, one for each half of the code, so that each code starts from the last code's operating point. The modes testbench prints ac_check_db at every corner, the 10 kHz AC gain at mid control less that figure, and the row incremental_gain_check holds it within ±0.05 dB (0.0001 to 0.0006 dB in magnitude over the corners in the CI run).
 
@@ -191,7 +192,8 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 | signoff/lithe_gain_law_crossed.toml | models | the law error with fast devices at 3.0 V and -40 C and the span with slow devices at 3.6 V and 85 C, where the scale from VMID puts each at its worst |
 | signoff/extra/crossed.toml | models | crossed corners, run by `make crossed` and not by CI |
 | signoff/extra/drift.toml | models | the model testbench at typical from -40 to 85 C, run by `make drift` and not by CI |
-| signoff/extra/model_spread.toml | models | the model testbench at ss_hot and ff_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
+| signoff/extra/model_spread.toml | models | the model testbench at ff_hot and ss_cold, nominal and on 40 mismatch samples, run by `make model-spread` and not by CI |
+| signoff/extra/law_crossed_spread.toml | models | the law rows with mismatch at ss, 3.6 V, 85 C and ff, 3.0 V, -40 C, run by `make spread` on its wide draw and not by CI |
 | signoff/extra/schematic_startup.toml | models | the start-up row and its planted fault on the schematic of every block, run by `make startup-schematic` and not by CI |
 | signoff/extra/trim_codes.toml | models | the gain at every trim code at the five corners, with the steps and the range at each corner's temperature, run by `make trim-codes` and not by CI |
 | signoff/extra/trim_held.toml | models | the held-code gain with mismatch at the four corners away from 27 C, run by `make trim-held` and not by CI |
@@ -210,6 +212,6 @@ That run spent 1259 s on the rows of signoff/lithe_gain.toml, 339 s on its fault
 - doc/mismatch.md: the law, trim and held-code figures on a wide mismatch draw, written by `make spread`.
 - doc/model_spread.md: the model's untrimmed law spread beside the transistors', written by `make model-spread`.
 - doc/drift.md: the gain's drift over temperature, written by `make drift`.
-- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on the channel with power-down, before the NBIAS hold came back as a weak switch.
+- doc/characterisation.md: the integrator's figures outside CI, written by `make characterise` on the channel with the scale from VMID.
 - doc/trim_codes.md: the gain at every trim code at the five corners, written by `make trim-codes`.
 - doc/failures.md: each design failure met, with its cause and fix.

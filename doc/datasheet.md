@@ -75,8 +75,8 @@ The runs are named as follows.
 | CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim and its foot (commit cec63d6, with the law's scale from VMID), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
-| spread | `make spread`: the law testbenches, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
-| model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels, recorded in the model's spread record |
+| spread | `make spread`: the law testbenches at ff_hot, ss_cold, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
+| model-spread | `make model-spread`: block runs on 40 mismatch samples and 10,000 drawn channels at ff_hot and ss_cold, recorded in the model's spread record |
 | drift | `make drift`: `signoff run signoff/extra/drift.toml`, the model testbench at six temperatures, typical process, 3.3 V |
 
 Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst figure is over the five corners and, where there are samples, over the samples.
@@ -115,8 +115,10 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | law error with IBIAS at 0.9 uA | at most 0.7 dB | | 0.49 dB | ss_cold (run at ss_cold and ff_cold) | extracted | CI |
 | law error at ff, 3.0 V, -40 C; span at ss, 3.6 V, 85 C | at most 0.7 dB; at least 15.0 dB | | 0.43 dB; 15.24 dB | those two corners | extracted | CI |
 | phase margin of the scale servo | at least 60 deg | 75.8 deg | 72.9 deg | ff_hot | extracted | CI |
-| law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.85 dB | ff_cold | model | model-spread |
-| gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.86 dB | ss_hot | model | model-spread |
+| law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.66 dB | ss_cold | model | model-spread |
+| gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.65 dB | ff_hot | model | model-spread |
+| law error, mean plus 3 sigma of 100 samples of seed 7 | at most 1.0 dB | | 0.74 dB | ff, 3.0 V, -40 C | extracted | spread |
+| gain span, mean less 3 sigma of 100 samples of seed 7 | at least 14 dB | | 14.47 dB | ss, 3.6 V, 85 C | extracted | spread |
 
 The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at mid control is too low to reach 100 mVpp out from the testbench's largest input, and the gain cell has left its linear point. At the code found by the trim it is met at every corner (section Gain trim). The gain at mid control is about 1.7 dB lower than in the first signed-off channel at every corner, because M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot; the span is unchanged.
 
@@ -124,17 +126,17 @@ The stretch row for THD is missed at ss_cold only, at t = 0. There the gain at m
 
 Power-down works as follows. With EN low, vi_ctrl cuts the bias master from IBIAS and holds NBIAS at VSS, which turns off every NBIAS copy. The IBIAS pin then sinks nothing and rises to VDD. ENN opens the switch of the core's converter, replica and start-up reference, turns off vi_tail's second stage and holds NTAIL and the OTA output at VSS, and ENP holds PSRC and the OTA's first-stage output at VDD. With IBIAS absent and EN high, NBIAS falls to VSS: NBIAS feet below RB, below the trim string and below the bias-present line stop the servo's Ib, IE and the line. The core's supply passes through a PMOS whose gate is that line, a copy of Ib into a PMOS diode with a weak pull-up, so the core has no supply until Ib flows and waits for the servo at every wake-up. The channel then draws 7.8 to 22.0 nA over the corners (row bias_absent_current, CI).
 
-The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked). The run was made on the channel with power-down before the NBIAS hold was added back as a weak switch, which carries no current with EN high.
+The integrator's figures that need mismatch samples or long transients come from `make characterise` (the characterisation record, extracted core, 20 mismatch samples where marked), made again on the channel with the scale from VMID (4 minutes, 23 CPU-minutes, SIGNOFF PASS). The offset's sigma at tt is 1.62 mV against 1.35 mV in the run before the servo; a sigma from 20 samples is uncertain by about 16 %, and no run separated the servo's own share.
 
 | parameter | typical (tt) | range over the corners |
 |---|---|---|
-| input-referred offset at mid gain, wide mode, mean of 20 samples | 0.04 mV | 0.03 to 0.05 mV |
-| sigma of the input-referred offset, 20 samples | 1.35 mV | 0.97 to 2.10 mV |
-| VDD to differential output at 10 kHz, maximum gain, worst sample | -53.9 dB (sample 1) | -80.6 to -52.6 dB |
-| settling of the gain to 0.1 dB after a full-range VCTL step up | 13.9 us | 11.7 to 15.9 us |
-| settling of the gain to 0.1 dB after a full-range VCTL step down | 27.1 us | 22.6 to 34.5 us |
-| differential output at 1 % THD, 100 kHz, mid gain | 148 mVpp | 50 to 211 mVpp |
-| differential output at 1 % THD, 100 kHz, maximum gain | 135 mVpp | 113 to 165 mVpp |
+| input-referred offset at mid gain, wide mode, mean of 20 samples | 0.25 mV | 0.18 to 0.37 mV |
+| sigma of the input-referred offset, 20 samples | 1.62 mV | 1.22 to 2.41 mV |
+| VDD to differential output at 10 kHz, maximum gain, worst sample | -53.8 dB (sample 1) | -98.2 to -46.7 dB |
+| settling of the gain to 0.1 dB after a full-range VCTL step up | 13.8 us | 12.9 to 14.4 us |
+| settling of the gain to 0.1 dB after a full-range VCTL step down | 26.7 us | 23.4 to 32.5 us |
+| differential output at 1 % THD, 100 kHz, mid gain | 145 mVpp | 51 to 221 mVpp |
+| differential output at 1 % THD, 100 kHz, maximum gain | 136 mVpp | 117 to 158 mVpp |
 
 ### The model against the transistors
 
@@ -148,17 +150,17 @@ A wiring slip at the top level, with vi_ctrl's IP and IX swapped on their way to
 
 ## Gain over corners
 
-The gain law is straight at every corner, but its absolute level at t = 0 moves. The table gives the nominal gain at the ends and the middle of the control range (`make plots`, extracted, no mismatch, on the channel with the trim's foot). The trim-code record reads the same gain at mid control at t = 0 within 0.01 dB at every corner (6.40, 2.63, 4.27, 7.81 and 9.40 dB).
+The gain law is straight at every corner, but its absolute level at t = 0 moves. The table gives the nominal gain at the ends and the middle of the control range (`make plots`, extracted, no mismatch, on the channel with the scale from VMID). The trim-code record reads the same gain at mid control at t = 0 within 0.01 dB at every corner (6.32, 2.55, 4.14, 7.77 and 9.36 dB).
 
 | corner | VCTL = VMID - 0.5 V | VCTL = VMID | VCTL = VMID + 0.5 V | span |
 |---|---|---|---|---|
-| tt | -2.62 dB | 6.40 dB | 15.27 dB | 17.9 dB |
-| ss_cold | -5.98 dB | 2.63 dB | 11.40 dB | 17.4 dB |
-| ss_hot | -3.49 dB | 4.27 dB | 12.06 dB | 15.6 dB |
-| ff_cold | -2.87 dB | 7.81 dB | 18.10 dB | 21.0 dB |
-| ff_hot | -0.28 dB | 9.40 dB | 18.57 dB | 18.9 dB |
+| tt | -2.61 dB | 6.32 dB | 15.05 dB | 17.7 dB |
+| ss_cold | -7.93 dB | 2.55 dB | 13.20 dB | 21.1 dB |
+| ss_hot | -5.47 dB | 4.14 dB | 13.62 dB | 19.1 dB |
+| ff_cold | -0.58 dB | 7.77 dB | 15.85 dB | 16.4 dB |
+| ff_hot | 1.53 dB | 9.36 dB | 16.85 dB | 15.3 dB |
 
-The gain at mid control moves by 6.8 dB over the corners, from 2.63 dB at ss_cold to 9.40 dB at ff_hot, against 7.3 dB before the trim's foot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 2.5 dB at the bottom of the control range, 1.6 dB at mid control and 0.6 dB at the top between -40 and 85 C (`make drift` on the channel with the trim's foot at t = 0, model, agreeing with the channel within 0.009 dB at each temperature), against 3.2, 2.3 and 1.2 dB without the foot.
+With the scale taken from VMID the span follows VDD, not the sheet resistance: it is widest with the 3.0 V corners, where VMID and so RD·Ib are smallest, and shortest with the 3.6 V corners, the reverse of the channel whose Ib was a copy of IBIAS (17.4, 15.6, 21.0 and 18.9 dB at ss_cold, ss_hot, ff_cold and ff_hot). The gain at mid control moves by 6.8 dB over the corners, from 2.55 dB at ss_cold to 9.36 dB at ff_hot. In the first signed-off channel it moved by 7.2 dB, and the exponential current at mid control from 0.34 uA to 0.88 uA (8.4 dB), because VEXP there follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) and RT is 16 % lower at ff_hot, while the gain cell's loads took back about 1.2 dB (model testbench); those currents were not measured again on this channel. The gain trim below takes up this spread once, at test. Over temperature at typical process and 3.3 V the gain rises with temperature, by 2.2 dB at the bottom of the control range, 1.6 dB at mid control and 0.8 dB at the top between -40 and 85 C (`make drift` on the channel with the scale from VMID at t = 0, model, agreeing with the channel within 0.008 dB at each temperature), against 2.5, 1.6 and 0.6 dB before the scale came from VMID and 3.2, 2.3 and 1.2 dB before the trim's foot. The model's span there falls from 18.5 dB at -40 C to 17.0 dB at 85 C: the scale no longer follows rppd's temperature coefficient, and what remains is the weak-inversion share of the control pair, which follows UT.
 
 ## Gain trim
 
@@ -185,13 +187,13 @@ A die is trimmed once, at 27 C, at its own process and supply: the code whose ga
 
 ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The nominal figures are extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench (`signoff sim signoff/lithe_gain.toml trim_law`, the run that CI makes). The first sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C (`signoff sim signoff/lithe_gain.toml trim`), the second from the trim_law testbench on the same samples at the corner's temperature (`make trim-held`). With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.121 to 0.142 dB (mean less 3 sigma 0.115 dB) and the top step (t = +30 to +31) 0.238 to 0.263 dB (mean plus 3 sigma 0.269 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.19 and +0.16 dB.
 
-A trim made once at 27 C cannot remove all the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 0.99 dB (ff_cold) nominal, because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, and the foot takes back only part of it. Over CI's 20 mismatch samples at the four corners away from 27 C the held figure stays within -1.12 and +0.79 dB, and its mean less 3 sigma at ff_cold is -1.20 dB and its mean plus 3 sigma at ff_hot +0.86 dB (`make trim-held`, extracted core); on the wider draw of the mismatch record (100 samples of seed 7 at ff_cold and ff_hot, `make spread`) the worst sample reads -1.17 dB, the mean less 3 sigma at ff_cold -1.22 dB and the mean plus 3 sigma at ff_hot +0.80 dB. Before the foot the held code missed by up to 1.36 dB, and two of the 20 samples at ff_cold fell below -1.5 dB (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
+A trim made once at 27 C cannot remove all the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to HELDNOM nominal (CI), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, and the foot takes back only part of it. Over CI's 20 mismatch samples at the four corners away from 27 C the held figure stays within -1.14 and +0.73 dB, and its mean less 3 sigma at ff_cold is -1.18 dB and its mean plus 3 sigma at ff_hot +0.78 dB (`make trim-held` on the channel with the scale from VMID, extracted core); on the wider draw of the mismatch record (100 samples of seed 7 at ff_cold and ff_hot, `make spread`) the worst sample reads -1.18 dB, the mean less 3 sigma at ff_cold -1.20 dB and the mean plus 3 sigma at ff_hot +0.78 dB. Before the foot the held code missed by up to 1.36 dB, and two of the 20 samples at ff_cold fell below -1.5 dB (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
 
 Gain at mid control against the code at tt, 27 C (`make trim-codes`, extracted core, nominal):
 
 | t | -32 | -24 | -16 | -8 | -1 | 0 | +8 | +16 | +24 | +30 | +31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| gain (dB) | 2.94 | 3.68 | 4.50 | 5.39 | 6.27 | 6.40 | 7.53 | 8.84 | 10.38 | 11.75 | 12.00 |
+| gain (dB) | 2.88 | 3.62 | 4.43 | 5.32 | 6.19 | 6.32 | 7.44 | 8.74 | 10.26 | 11.60 | 11.85 |
 
 The vi_tail loop keeps a phase margin of at least 67.1 deg (ff_hot) over t = -32 at the lowest VEXP and t = +31 at the highest, which bound the IE of every found code (loop testbench, CI). The whole table of the 64 codes at each corner's own temperature is in the trim-code record (`make trim-codes`).
 
@@ -225,7 +227,6 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 ## Limits of use
 
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
-- The law error grows toward the fast cold corner, where x reaches about 0.57 at the ends of the control range and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget.
+- The law error grows toward the cold corners at 3.0 V, where the scale from VMID is smallest and x reaches about 0.56 at the ends of the control range, and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget: its mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C on the wide draw of the mismatch record.
 - The absolute gain at t = 0 moves over the corners as the section on gain over corners gives, and a trim made once at 27 C leaves its drift over temperature (section Gain trim). M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
-- The records of the sections Gain over corners and Gain trim (the trim testbench and `make trim-held`, `make trim-codes`, `make drift`, `make plots`), the mismatch record (`make spread`) and the model's spread were made on the channel with the trim's foot, before the law's scale came from VMID, and were not made again; the results table above is from the CI run on the channel with the scale from VMID.
-- The crossed-corner run was made on the first signed-off channel and was not run again on this one, nor was the characterisation run made on the channel with the trim. The mismatch record (spread run), the model's spread, the drift run, the trim-code record and the plots run were made again on the channel with the trim's foot.
+- The records of the sections Gain over corners and Gain trim (`make trim-held`, `make trim-codes`, `make drift`, `make plots`), the mismatch record (`make spread`), the model's spread, the crossed-corner run (`make crossed`) and the characterisation run were made again on the channel with the scale from VMID; the results table above is from the CI run named there. The start-up on every block's schematic (`make startup-schematic`) was last run before the trim.
