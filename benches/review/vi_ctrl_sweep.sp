@@ -26,6 +26,7 @@ Cload vexp 0 30f
 
 .control
 set num_threads=1
+optran 0 1 1 100n 200u 0
 dc Vctl -0.6 0.6 0.01
 let x = (i(Vip) - i(Vix)) / (i(Vip) + i(Vix))
 let tail_low = v(xctrl.tail_ctl)
