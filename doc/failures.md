@@ -249,4 +249,4 @@ Fix: one segment of 20 um; LVS and the block's faults passed.
 
 Cause: the crossed-corner run on the channel with the scale from VMID (`make crossed`) read the control pair's x as -0.98 and +1.04 at ss, 3.6 V, -40 C and -0.89 and +0.96 at ff, 3.0 V, -40 C, res wcs, in the vi_ctrl sweep (vi_ctrl with pexp_core as its load), and the rows passed, since they held x only beyond ±0.40. That deck took ngspice's default operating point, and where gmin and source stepping failed it fell back on a transient of 10 us. The sweep then started from a state with RB's top at 0.73 V against VMID at 1.80 V, and signoff noted the fallback. A transient of 100 us from the same operating point (run by hand on a copy of the deck) took RB's top to VMID within 10 us, so that state is not one the servo holds. The channel's own law and start-up at those corners read normally (span 16.4 and 16.7 dB).
 
-Fix: the sweep finds its operating point as the channel's testbenches do, through a transient of 200 us where stepping fails: x reads -0.466 and +0.471 at ss, 3.6 V, -40 C and within ±0.42 to ±0.55 at every crossed and locked corner, and the figures at the locked corners did not move. The rows control_x_low and control_x_high now also bound x within ±0.70, which no working control pair reaches inside the law error's limit.
+Fix: the sweep finds its operating point as the channel's testbenches do, through a transient of 200 us where stepping fails: x reads -0.466 and +0.471 at ss, 3.6 V, -40 C and between 0.45 and 0.55 in magnitude at every crossed and locked corner, and the figures at the locked corners did not move. The rows control_x_low and control_x_high now also bound x within ±0.70, which no working control pair reaches inside the law error's limit.
