@@ -79,7 +79,7 @@ The planted faults were all caught in that run, and the start-up fault also on t
 
 ### Crossed corners
 
-The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml` on the channel with the scale from VMID, SIGNOFF PASS, 4.2 minutes and 16 CPU-minutes). signoff noted that the operating points of the vi_ctrl sweep and of the start-up testbench converged at some of these corners only by ngspice's transient fallback. The two crossings where the scale from VMID puts the span and the law error at their worst, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, are held in CI by signoff/lithe_gain_law_crossed.toml. The worst figures of the six crossings were:
+The locked corners tie slow devices to the low supply and the high-resistance passives, and fast devices to the high supply and the low-resistance passives. `make crossed` runs each block's shortest testbench, the law and the start-up at six crossings inside the specification's ranges: ss at 3.6 V and -40 C, ff at 3.0 V and 85 C, and ss or ff devices with the opposite resistor and capacitor corner at either temperature. Every row held, without mismatch, with pexp_core and vi_tail extracted (`signoff run signoff/extra/crossed.toml` on the channel with the scale from VMID, SIGNOFF PASS, 4.2 minutes and 16 CPU-minutes). signoff noted that the start-up testbench's operating point converged at some of these corners only by its transient of 200 us. In that run the vi_ctrl sweep, which then took ngspice's default operating point, read x near ±1 at two crossings from a state where the servo had not settled; its figures below are from `signoff sim signoff/extra/crossed.toml vi_ctrl_sweep` after the deck was given the same transient (design failures, "x near 1 in the vi_ctrl sweep at two crossed corners"). The two crossings where the scale from VMID puts the span and the law error at their worst, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, are held in CI by signoff/lithe_gain_law_crossed.toml. The worst figures of the six crossings were:
 
 | figure | limit | worst | where |
 |---|---|---|---|
