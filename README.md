@@ -21,7 +21,7 @@ A source-degenerated NMOS pair turns VCTL - VMID into Ib + Iin and Ib - Iin, wit
 
 ## Results
 
-The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the law's scale taken from VMID (commit cec63d6), which ran `make` and then `signoff run` on every configuration in signoff/ and passed in 29.3 minutes and 177.3 CPU-minutes, user plus system (175.4 + 1.9), with nothing else running. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. Every configuration ended SIGNOFF PASS.
+The figures below are from one clean-clone run of `.ci/run` on this machine (2026-12-21) on the channel with the law's scale taken from VMID (commit b62b708), which ran `make` and then `signoff run` on every configuration in signoff/ and passed in 9.5 minutes and 54.4 CPU-minutes, user plus system (53.4 + 1.0), with nothing else running. pexp_core and vi_tail are simulated from their extracted layouts (Magic, capacitance only) and the other four blocks from their schematics with estimated wire loads; signoff labels such a mixed run "schematic". Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The specification's rows run at t = 0. Every configuration ended SIGNOFF PASS.
 
 | row | limit | worst, where | status in that run |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | trim_model_agreement, code moved to t = +31 in the channel and only Rtrim in the model | at most 0.4 dB | 0.060 dB, ss_hot | met |
 | off_current, EN low | at most 100 nA | 5.5 nA, tt | met |
 | bias_absent_current, EN high, IBIAS absent | at most 100 nA | 22.0 nA, ff_hot | met |
-| wake_up, from power-down and from both dead states | at most 50 us | 23.2 us, ss_cold | met |
+| wake_up, from power-down and from the dead core, the dead NTAIL copy and the dead scale servo | at most 50 us | 23.2 us, ss_cold (from the dead servo 18.8 to 23.1 us) | met |
 | trim_residual, 27 C, nominal | within ±0.3 dB | +0.07 dB, tt | met |
 | trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.09 to +0.11 dB, 3 sigma -0.19 to +0.22 dB | met |
 | trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; -1.14 to +0.73 dB over CI's 20 samples at the four corners away from 27 C (`make trim-held`) |
@@ -60,6 +60,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | law_ibias_error, IBIAS at 0.9 uA, ss_cold and ff_cold, nominal | at most 0.7 dB | 0.49 dB, ss_cold | met |
 | law_crossed_error, ff at 3.0 V and -40 C; law_crossed_span, ss at 3.6 V and 85 C (signoff/lithe_gain_law_crossed.toml) | at most 0.7 dB, at least 15.0 dB | 0.43 dB, 15.24 dB | met |
 | scale_stability, the scale servo's loop | at least 60 deg | 72.9 deg, ff_hot | met |
+| scale_offset_3sigma, the servo's static error, RB's top less VMID, 20 samples a corner (vi_ctrl alone, schematic) | within ±2 mV at 3 sigma | -1.89 mV, ss_cold (sigma 0.57 to 0.58 mV) | met |
 | startup_vmid_late, VMID 50 us after VDD, ss_cold and ff_cold | at most 100 us | 24.0 us, ss_cold | met |
 
 The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
@@ -68,11 +69,11 @@ The planted faults were all caught in that run, and the start-up fault also on t
 
 | fault | slip | caught by | figure with the fault |
 |---|---|---|---|
-| buffer_legs_from_inverter | out_buf's leg switches driven from the first speed inverter, so wide mode runs at low-power current | bandwidth_wide | 0.72 to 1.08 MHz |
+| buffer_legs_from_inverter | out_buf's leg switches driven from the first speed inverter, so wide mode runs at low-power current | bandwidth_wide_typical, the same figure at tt beside bandwidth_wide | 0.85 MHz at tt (0.72 to 1.08 MHz over the corners when it ran on bandwidth_wide) |
 | self_biased_cascode | vi_tail's NTAIL copy cascode fed from NTAIL again | startup | no start (1e6) at every corner, extracted in CI and on the schematic (`make startup-schematic`, run before the trim, SIGNOFF PASS) |
 | converter_switch_missing | pexp_core's converter tied to VDD | off_current | 3.3 to 12.6 uA |
 | trim_bits_swapped | TRIM0 and TRIM1 swapped where the channel connects trim_dac | trim_step, every code at tt | -0.24 dB |
-| ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement | 15.4 to 21.2 dB |
+| ip_ix_swapped | IP and IX swapped between vi_ctrl and the core | model_agreement_typical, the same figure at tt beside model_agreement | 17.8 dB at tt (15.4 to 21.2 dB over the corners when it ran on model_agreement) |
 | tail_sinks_on_nbias | the control pair's tail sinks on NBIAS again, so Ib follows IBIAS | law_ibias_span | 14.04 dB at ss_hot |
 | m4_diode_on_m3 | M4's diode drawn on M3 in pexp_core | core_span of pexp_core alone | -0.41 to 0.07 dB at every corner |
 | gate_straps | crossed gate straps in the M1/M2 array of the pexp_core layout | LVS of pexp_core | mismatch |
@@ -185,7 +186,7 @@ The project needs `signoff`, the machine's sign-off command, IHP SG13G2 under `$
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the trim rows, the model testbench, the integrator's figures of signoff/parts/integrator.toml and five planted faults |
+| signoff/lithe_gain.toml | models | every row of the specification on the whole channel, with pexp_core and vi_tail extracted, the 3-sigma law rows, the power-down rows, the trim rows, the model testbench, the scale servo's rows, the integrator's figures of signoff/parts/integrator.toml and six planted faults |
 | signoff/pexp_core.toml | analog | pexp_core alone: DRC, LVS, extraction, core_span, well_spacing, the crossed gate-strap fault and the M4 diode fault |
 | signoff/vi_tail.toml | analog | vi_tail alone: DRC, LVS, extraction, tail_stability, well_spacing |
 | signoff/lithe_gain_review.toml | models | the block rows that cover the design review's findings |
@@ -203,7 +204,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (design failures).
 
-That run spent 1259 s on the rows of signoff/lithe_gain.toml, 339 s on its faults, which signoff runs two at a time after the rows, 22 s on the review configuration's rows and under a minute on each drawn block. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 356 s on the rows of signoff/lithe_gain.toml, 142 s on its faults, which signoff runs two at a time after the rows, 9 s on the review configuration's rows, 7 s on the crossed law rows and under a minute on each drawn block. The run before it, on the same design before the THD testbench was shortened and two faults moved to rows at tt, took 28.8 minutes and 172.6 CPU-minutes on commit f057b8a, also with nothing else running. Those two changes were estimated from single runs at about 7 CPU-minutes, so most of the difference is the machine's speed between the two runs, which was not measured apart: the start-up testbench at ss_cold alone took 92 s of CPU in a run beside seven others and 57 s alone in this session. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 

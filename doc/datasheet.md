@@ -72,7 +72,7 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the gain trim and its foot (commit cec63d6, with the law's scale from VMID), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the law's scale from VMID (commit b62b708), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches at ff_hot, ss_cold, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
@@ -104,7 +104,7 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | channel span in a 100 kHz transient, five control points | at least 14 dB | 17.66 dB | 15.32 dB | ff_hot | extracted | CI |
 | supply current with EN low | at most 100 nA | 5.5 nA | 5.5 nA | tt | extracted | CI |
 | supply current with EN high and IBIAS absent | at most 100 nA | 9.1 nA | 22.0 nA | ff_hot | extracted | CI |
-| wake-up from EN rising and from both dead states | at most 50 us | 19.5 us | 23.2 us | ss_cold | extracted | CI |
+| wake-up from EN rising and from the dead core, NTAIL copy and scale servo | at most 50 us | 21.5 us | 23.2 us | ss_cold | extracted | CI |
 | gain step between the modes (stretch) | at most 0.5 dB | 0.14 dB | 0.17 dB | ff_cold | extracted | CI |
 | THD at 100 mVpp differential out, 100 kHz, mid gain (stretch) | at most -40 dB | -46.5 dB | -29.5 dB, missed | ss_cold | extracted | CI |
 | VDD to output common mode at 10 kHz | none | -1.45 dB | -1.32 dB | over the corners | extracted | CI |
@@ -115,6 +115,7 @@ Rows with mismatch hold CI's fixed draw of 20 samples at every corner. The worst
 | law error with IBIAS at 0.9 uA | at most 0.7 dB | | 0.49 dB | ss_cold (run at ss_cold and ff_cold) | extracted | CI |
 | law error at ff, 3.0 V, -40 C; span at ss, 3.6 V, 85 C | at most 0.7 dB; at least 15.0 dB | | 0.43 dB; 15.24 dB | those two corners | extracted | CI |
 | phase margin of the scale servo | at least 60 deg | 75.8 deg | 72.9 deg | ff_hot | extracted | CI |
+| scale servo's static error, RB's top less VMID, mean plus and less 3 sigma of 20 samples | within ±2 mV | -0.02 mV (mean), sigma 0.58 mV | -1.89 mV | ss_cold | schematic (vi_ctrl alone) | CI |
 | law error, mean plus 3 sigma of 10,000 drawn channels | at most 1.0 dB | | 0.66 dB | ss_cold | model | model-spread |
 | gain span, mean less 3 sigma of 10,000 drawn channels | at least 14 dB | | 14.65 dB | ff_hot | model | model-spread |
 | law error, mean plus 3 sigma of 100 samples of seed 7 | at most 1.0 dB | | 0.74 dB | ff, 3.0 V, -40 C | extracted | spread |
@@ -172,22 +173,22 @@ A die is trimmed once, at 27 C, at its own process and supply: the code whose ga
 
 | parameter | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| untrimmed gain at mid control, 27 C | | 6.40 dB | 3.53 dB | 3.53 dB | 8.78 dB | 8.78 dB |
-| found code t | | +11 | +26 | +26 | -6 | -6 |
-| gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | -0.00 dB | -0.05 dB | -0.05 dB | +0.02 dB | +0.02 dB |
-| the same over 20 mismatch samples | within ±0.3 dB | | -0.10 to +0.10 dB | | | -0.06 to +0.06 dB |
-| gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | -0.00 dB | -0.66 dB | +0.43 dB | -0.99 dB | +0.67 dB |
-| the same over 20 mismatch samples | within ±1.5 dB | | -0.73 to -0.50 dB | +0.35 to +0.59 dB | -1.12 to -0.93 dB | +0.57 to +0.79 dB |
-| range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.46 dB | -3.46 dB | -3.46 dB | -3.45 dB | -3.45 dB |
-| range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.60 dB | 5.60 dB | 5.60 dB | 5.58 dB | 5.58 dB |
-| smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.090 to 0.250 dB | 0.090 to 0.250 dB | 0.090 to 0.250 dB | 0.089 to 0.249 dB | 0.089 to 0.249 dB |
-| span at the found code | at least 14 dB | 17.77 dB | 17.13 dB | 15.31 dB | 21.05 dB | 18.93 dB |
-| law error at the found code | at most 1.0 dB | 0.33 dB | 0.25 dB | 0.20 dB | 0.55 dB | 0.46 dB |
-| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | -58.8 dB | -45.1 dB | -62.4 dB | -42.7 dB | -61.8 dB |
+| untrimmed gain at mid control, 27 C | | 6.32 dB | 3.42 dB | 3.42 dB | 8.74 dB | 8.74 dB |
+| found code t | | +12 | +27 | +27 | -6 | -6 |
+| gain at 27 C with the found code, less 8.0 dB | within ±0.3 dB | +0.07 dB | +0.01 dB | +0.01 dB | -0.01 dB | -0.01 dB |
+| the same over 20 mismatch samples | within ±0.3 dB | | -0.09 to +0.11 dB | | | -0.05 to +0.05 dB |
+| gain at the corner's temperature with the code held, less 8.0 dB | within ±1.5 dB | +0.07 dB | -0.54 dB | +0.45 dB | -1.02 dB | +0.64 dB |
+| the same over 20 mismatch samples | within ±1.5 dB | | -0.73 to -0.41 dB | +0.37 to +0.57 dB | -1.14 to -0.93 dB | +0.58 to +0.73 dB |
+| range below t = 0 (t = -32), 27 C | at most -3.0 dB | -3.44 dB | -3.44 dB | -3.44 dB | -3.42 dB | -3.42 dB |
+| range above t = 0 (t = +31), 27 C | at least 3.5 dB | 5.53 dB | 5.54 dB | 5.54 dB | 5.50 dB | 5.50 dB |
+| smallest and largest step between adjacent codes, 27 C | positive, at most 0.3 dB | 0.089 to 0.246 dB | 0.089 to 0.246 dB | 0.089 to 0.246 dB | 0.089 to 0.245 dB | 0.089 to 0.245 dB |
+| span at the found code | at least 14 dB | 17.53 dB | 20.77 dB | 18.76 dB | 16.48 dB | 15.37 dB |
+| law error at the found code | at most 1.0 dB | 0.34 dB | 0.42 dB | 0.38 dB | 0.30 dB | 0.28 dB |
+| THD at 100 mVpp out, mid gain, found code (stretch) | at most -40 dB | -59.5 dB | -45.7 dB | -62.2 dB | -42.5 dB | -62.1 dB |
 
-ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The nominal figures are extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench (`signoff sim signoff/lithe_gain.toml trim_law`, the run that CI makes). The first sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C (`signoff sim signoff/lithe_gain.toml trim`), the second from the trim_law testbench on the same samples at the corner's temperature (`make trim-held`). With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.121 to 0.142 dB (mean less 3 sigma 0.115 dB) and the top step (t = +30 to +31) 0.238 to 0.263 dB (mean plus 3 sigma 0.269 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.19 and +0.16 dB.
+ss_cold and ss_hot share the process and supply at 27 C, and so do ff_cold and ff_hot, so their searches are the same. The nominal figures are extracted (pexp_core and vi_tail from their layouts, trim_dac from its schematic), from the trim_law testbench (`signoff sim signoff/lithe_gain.toml trim_law`, the run that CI makes). The first sampled row comes from the trim testbench with CI's 20 mismatch samples at 27 C (`signoff sim signoff/lithe_gain.toml trim`), the second from the trim_law testbench on the same samples at the corner's temperature (`make trim-held`). With mismatch the carry step (t = -1 to 0, where every pin changes) reads 0.125 to 0.137 dB (mean less 3 sigma 0.121 dB) and the top step (t = +30 to +31) 0.236 to 0.251 dB (mean plus 3 sigma 0.257 dB) over the samples at ss_cold and ff_hot, and the residual's mean plus and less 3 sigma stays within -0.19 and +0.22 dB (CI).
 
-A trim made once at 27 C cannot remove all the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to HELDNOM nominal (CI), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, and the foot takes back only part of it. Over CI's 20 mismatch samples at the four corners away from 27 C the held figure stays within -1.14 and +0.73 dB, and its mean less 3 sigma at ff_cold is -1.18 dB and its mean plus 3 sigma at ff_hot +0.78 dB (`make trim-held` on the channel with the scale from VMID, extracted core); on the wider draw of the mismatch record (100 samples of seed 7 at ff_cold and ff_hot, `make spread`) the worst sample reads -1.18 dB, the mean less 3 sigma at ff_cold -1.20 dB and the mean plus 3 sigma at ff_hot +0.78 dB. Before the foot the held code missed by up to 1.36 dB, and two of the 20 samples at ff_cold fell below -1.5 dB (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
+A trim made once at 27 C cannot remove all the drift over temperature. At the corners' own temperatures the held code misses 8.0 dB by up to 1.02 dB (ff_cold) nominal (CI), because VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|) while IL does not, and the foot takes back only part of it. Over CI's 20 mismatch samples at the four corners away from 27 C the held figure stays within -1.14 and +0.73 dB, and its mean less 3 sigma at ff_cold is -1.18 dB and its mean plus 3 sigma at ff_hot +0.78 dB (`make trim-held` on the channel with the scale from VMID, extracted core); on the wider draw of the mismatch record (100 samples of seed 7 at ff_cold and ff_hot, `make spread`) the worst sample reads -1.18 dB, the mean less 3 sigma at ff_cold -1.20 dB and the mean plus 3 sigma at ff_hot +0.78 dB. Before the foot the held code missed by up to 1.36 dB, and two of the 20 samples at ff_cold fell below -1.5 dB (design failures, "Held-code gain at ff_cold misses with mismatch"). A gain that holds over temperature needs IL to follow VS/RT.
 
 Gain at mid control against the code at tt, 27 C (`make trim-codes`, extracted core, nominal):
 
