@@ -23,7 +23,6 @@ set num_threads=1
 op
 let offset_mv = 1e3*(v(xctrl.rbt) - v(vmid))
 let foot_mv = 1e3*v(xctrl.rbf)
-let tail_ua = 1e6*i(vip)
 set offset_text = "$&offset_mv"
 set foot_text = "$&foot_mv"
 ac dec 40 10 1g

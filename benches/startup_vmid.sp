@@ -46,6 +46,8 @@ set common_dc_text = "$&common_dc"
 alterparam settled=0
 reset
 tran 20n 250u 0 200n
+* VMID's release, 10 us + ramp + 50 us with ramp = 10u, as the .param above; the control
+* section cannot read a .param, so a change of ramp must change both.
 let release = 70u
 let ie = v(xdut.xtail.rt)
 let common = (v(outp) + v(outn))/2

@@ -117,7 +117,7 @@ XMfoot foot VDD cut VSS sg13_hv_nmos w=1u l=13u ; about 45 kOhm at tt, 27 C (15 
 * BIAS CUT
 * An NMOS on NBIAS below the foot cuts IE and every copy of it when IBIAS is absent, where vi_tail's
 * OTA, with no bias, drives its follower fully on.
-XMcut cut NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ; W/L 20, forty times the NBIAS master's, sized by estimate to pass the highest IE with a small drop; the drop was not measured alone
+XMcut cut NBIAS VSS VSS sg13_hv_nmos w=20u l=1u ; W/L 20, forty times the NBIAS master's, so it passes the highest IE with a small drop: 0.9 to 2.7 mV at mid control with t = 0 and 3.2 to 7.0 mV at the top of the range with t = +31, against 15 to 48 mV on the foot (law testbench at tt, ss_cold, ff_cold and ff_hot, nominal, run once on a copy); it adds to the foot's resistance and the search takes it up
 Cw_cut cut VSS 5f ; estimated wire load
 
 * BYPASS SWITCHES

@@ -79,7 +79,7 @@ XMIBB mib nib VSS VSS sg13_hv_nmos w=4u l=8u m=2 ; tail master, source half
 XMBPA BP nib mbp VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib copy, the master's stack, drain half
 XMBPB mbp nib mbf VSS sg13_hv_nmos w=4u l=8u m=2 ; Ib copy, source half
 XMBPF mbf NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ; line foot on NBIAS: with IBIAS absent the line carries at most 8 times the master's leakage, whatever Ib the servo keeps
-XMBPU BP VSS VDD VDD sg13_hv_pmos w=0.4u l=300u ; pull-up of about 0.1 uA by estimate from its size (not measured), which takes BP to VDD once the line carries less, instead of the diode's own slow decay
+XMBPU BP VSS VDD VDD sg13_hv_pmos w=0.4u l=300u ; pull-up of 0.07 to 0.15 uA over the corners (0.11 uA at tt, beside 0.79 uA in the line diode; scale_loop's operating point with zero-volt sources, run once on a copy), which takes BP to VDD once the line carries less, instead of the diode's own slow decay
 XMBPD BP BP VDD VDD sg13_hv_pmos w=1u l=4u ; line diode, narrow for a large overdrive on the core's series PMOS
 XRB1 rbt rb1 VSS rppd w=0.5u l=200u ; RB, sixteen unit segments of RD
 XRB2 rb1 rb2 VSS rppd w=0.5u l=200u ; RB segment
