@@ -23,6 +23,8 @@ let common_dc = (v(outp) + v(outn))/2
 let dc_vgs = v(xdut.xcore.g34) - v(xdut.vexp)
 let dc_follow = abs(v(xdut.xtail.rt) - v(xdut.vexp))
 set dc_follow_text = "$&dc_follow"
+let rb_dc = v(xdut.xctrl.rbt)
+set rb_dc_text = "$&rb_dc"
 set ie_dc_text = "$&ie_dc"
 set ntail_dc_text = "$&ntail_dc"
 set common_dc_text = "$&common_dc"
@@ -63,6 +65,28 @@ foreach case 1 2 3 4
   if outside[length(outside) - 1] > 0
     let wake_us = 1e6
   end
+
+  * HELD STATE
+  * A hold that missed its node would leave its loop live, so each dead start must begin with
+  * its loop off at 5 us, or it reads 1e6: IE for the core, NTAIL for the copy and RB's top for
+  * the servo, each below half its DC value. With EN low no hold acts.
+  let held_ratio = 0
+  meas tran held_ie find v(xdut.xtail.rt) at=5u
+  meas tran held_ntail find v(xdut.ntail) at=5u
+  meas tran held_rb find v(xdut.xctrl.rbt) at=5u
+  if $case = 2
+    let held_ratio = held_ie/$ie_dc_text
+  end
+  if $case = 3
+    let held_ratio = held_ntail/$ntail_dc_text
+  end
+  if $case = 4
+    let held_ratio = held_rb/$rb_dc_text
+  end
+  if held_ratio > 0.5
+    let wake_us = 1e6
+  end
+  echo "held_$case = $&held_ratio"
   echo "wake_$case = $&wake_us"
   if wake_us > $worst_text
     set worst_text = "$&wake_us"
