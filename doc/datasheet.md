@@ -72,7 +72,7 @@ The runs are named as follows.
 
 | run | command |
 |---|---|
-| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the law's scale from VMID (commit b62b708), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
+| CI | `.ci/run` on a clean clone, 2026-12-21, on the channel with the law's scale from VMID (commit 8ea009f), which runs `signoff run` on every configuration in signoff/ and passed; the figures are in its build/signoff/NAME/ |
 | startup-schematic | `make startup-schematic`: `signoff run signoff/extra/schematic_startup.toml`, the start-up row and its planted fault with every block from its schematic |
 | plots | `make plots`: `signoff sim signoff/lithe_gain.toml law bandwidth noise --samples 0` at the five corners, no mismatch |
 | spread | `make spread`: the law testbenches at ff_hot, ss_cold, ss at 3.6 V and 85 C and ff at 3.0 V and -40 C, the trim's sampled rows and the held-code gain at ff_cold and ff_hot on 100 mismatch samples of seed 7, recorded in the mismatch record |
