@@ -204,7 +204,7 @@ The integrator's figures have no limit in the specification. Each is a stretch r
 
 signoff/pending lists what is open. Its 'tool:' row says that the kit's DRC deck does not report NW.b1 between two wells that a PMOS joins, and that the row well_spacing stands in (section Layout). The THD stretch row is still missed at ss_cold (design failures).
 
-That run spent 371 s on the rows of signoff/lithe_gain.toml, 144 s on its faults, which signoff runs two at a time after the rows, 9 s on the review configuration's rows, 6 s on the crossed law rows and under a minute on each drawn block. The run before it, on the same design before the THD testbench was shortened and two faults moved to rows at tt, took 28.8 minutes and 172.6 CPU-minutes on commit f057b8a, also with nothing else running. Those two changes were estimated from single runs at about 7 CPU-minutes, so most of the difference is taken to be the machine's speed between the two runs, which was not measured apart; on this machine the same start-up testbench at ss_cold took 92 s of CPU in one run beside seven others and 57 s in another alone. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
+That run spent 371 s on the rows of signoff/lithe_gain.toml, 144 s on its faults, which signoff runs two at a time after the rows, 9 s on the review configuration's rows, 6 s on the crossed law rows and under a minute on each drawn block. An earlier run, on the same circuit before the THD testbench was shortened and two faults moved to rows at tt, took 28.8 minutes and 172.6 CPU-minutes on commit f057b8a, also with nothing else running. Those two changes were estimated from single runs at about 7 CPU-minutes, so most of the difference is taken to be the machine's speed between the two runs, which was not measured apart; on this machine the same start-up testbench at ss_cold took 92 s of CPU in one run beside seven others and 57 s in another alone. The first clean-clone run with the trim, before the decks moved to KLU, took 34.9 minutes and 216 CPU-minutes (doc/failures.md, "CI past 30 minutes with the gain trim"). An operating point of the whole channel solved from scratch is the largest single cost, so the law, modes and trim testbenches carry each operating point through DC sweeps (doc/failures.md, "CI past 30 minutes"). CI was not run on a 2-core machine.
 
 ## Documents
 
