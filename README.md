@@ -41,9 +41,9 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | off_current, EN low | at most 100 nA | 5.5 nA, tt | met |
 | bias_absent_current, EN high, IBIAS absent | at most 100 nA | 22.0 nA, ff_hot | met |
 | wake_up, from power-down and from the dead core, the dead NTAIL copy and the dead scale servo | at most 50 us | 23.2 us, ss_cold (from the dead servo 18.8 to 23.1 us) | met |
-| trim_residual, 27 C, nominal | within ±0.3 dB | +0.07 dB, tt | met |
+| trim_residual, 27 C at the corner's supply, nominal | within ±0.3 dB | +0.07 dB, tt | met |
 | trim_residual_mismatch and its 3 sigma, 27 C, 20 samples at the ss_cold and ff_hot process and supply | within ±0.3 dB | -0.09 to +0.11 dB, 3 sigma -0.19 to +0.22 dB | met |
-| trim_held, the code held at the corner's temperature, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; -1.14 to +0.73 dB over CI's 20 samples at the four corners away from 27 C (`make trim-held`) |
+| trim_held, the code held at the corner's temperature and at the supply of its search, nominal | within ±1.5 dB | -1.02 dB, ff_cold | met; -1.14 to +0.73 dB over CI's 20 samples at the four corners away from 27 C (`make trim-held`) |
 | trim_range_low, trim_range_high, 27 C | -3.0 dB, +3.5 dB | -3.42 dB and +5.50 dB, ff process at 3.6 V | met |
 | trim_step, trim_step_size, every code at tt, and at every corner's process and supply | positive, at most 0.3 dB | 0.089 to 0.246 dB | met |
 | trim_carry_step, trim_top_step and their 3 sigma, 20 samples | positive, at most 0.3 dB | 0.125 to 0.137 dB and 0.236 to 0.251 dB, 3 sigma 0.121 and 0.257 dB | met |
@@ -63,7 +63,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | scale_offset_3sigma, the servo's static error, RB's top less VMID, 20 samples a corner (vi_ctrl alone, schematic) | within ±2 mV at 3 sigma | -1.89 mV, ss_cold (sigma 0.57 to 0.58 mV) | met |
 | startup_vmid_late, VMID 50 us after VDD, ss_cold and ff_cold | at most 100 us | 24.0 us, ss_cold | met |
 
-The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. A found code holds its gain only at the supply at which it was found: the gain at a held code moves with VDD, so a die is trimmed at the supply that it runs from, and no trim row or record moves the supply after the search (datasheet, section Gain trim). The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
 
 The planted faults were all caught in that run, and the start-up fault also on the schematic:
 
@@ -100,7 +100,7 @@ model/gainlaw.py builds the channel's gain from the blocks' own runs. x comes fr
 
 The model testbench (model/modelbench.py, the bench `model`) runs each block alone through signoff's header and netlist at the corner, builds the model, simulates the whole channel at five control points and prints agreement_db. It then moves the code to t = +31 in the channel and only Rtrim in the model, and prints trim_agreement_db, so that the model predicts a run that it was not built from. The blocks meet at the same line voltages as in the channel. The gain cell's fixtures repeat vi_tail's PSRC and NTAIL diodes, vi_tail's lines are read through copies of the same diodes, and NBIAS is held at vi_ctrl's own level. Under mismatch each ngspice run draws its own devices, so a block run and a channel run are never the same sample, and the model is held to the transistors without mismatch.
 
-The records below were made again on the channel with the scale from VMID, at t = 0, with pexp_core and vi_tail extracted: `make spread` (27.0 minutes and 177 CPU-minutes on 8 cores, with other runs beside it), `make model-spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots` and `make crossed`. The mismatch record holds the law testbench on 100 samples of seed 7 at ff_hot and ss_cold, where the span and the law error are worst among the channel's corners, and, through signoff/extra/law_crossed_spread.toml, at ss, 3.6 V, 85 C and ff, 3.0 V, -40 C, where they are worst over the specification's ranges. The span's mean less 3 sigma is 14.47 dB at ss, 3.6 V, 85 C (worst sample 14.71 dB) and 14.51 dB at ff_hot (worst 14.77 dB); the law error's mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C (worst 0.78 dB) and 0.71 dB at ss_cold (worst 0.73 dB). In low-power mode they are 14.55 dB at ff_hot and 0.73 dB at ss_cold. No sample misses a limit. The model's spread record builds 10,000 channels from 40 block samples at ff_hot and ss_cold. Its drawn spread is narrower than the channel's own 100 samples: the span's sigma at ff_hot is 0.234 dB against 0.300 dB (mean less 3 sigma 14.65 against 14.51 dB), and the law error's sigma at ss_cold 0.049 dB against 0.062 dB (mean plus 3 sigma 0.66 against 0.71 dB), so the channel's own draw, not the model's, is the one that sets the margins. No drawn channel misses a limit; the worst reads 14.45 dB and 0.99 dB. The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.12 and +0.11 dB, with its mean plus and less 3 sigma within ±0.21 dB, the carry step at least 0.116 dB and the top step at most 0.256 dB. The held code, searched at 27 C and held at the corner's temperature, stays within -1.18 dB (ff_cold) and +0.76 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.20 dB at ff_cold and its mean plus 3 sigma +0.78 dB at ff_hot. On CI's 20 samples (`make trim-held`) it stays within -0.73 and -0.41 dB at ss_cold, +0.37 and +0.57 dB at ss_hot, -1.14 and -0.93 dB at ff_cold (mean less 3 sigma -1.18 dB) and +0.58 and +0.73 dB at ff_hot (mean plus 3 sigma +0.78 dB).
+The records below were made again on the channel with the scale from VMID, at t = 0, with pexp_core and vi_tail extracted: `make spread` (27.0 minutes and 177 CPU-minutes on 8 cores, with other runs beside it), `make model-spread`, `make trim-held`, `make trim-codes`, `make drift`, `make plots` and `make crossed`. The mismatch record holds the law testbench on 100 samples of seed 7 at ff_hot and ss_cold, where the span and the law error are worst among the channel's corners, and, through signoff/extra/law_crossed_spread.toml, at ss, 3.6 V, 85 C and ff, 3.0 V, -40 C, where they are worst over the specification's ranges. The span's mean less 3 sigma is 14.47 dB at ss, 3.6 V, 85 C (worst sample 14.71 dB) and 14.51 dB at ff_hot (worst 14.77 dB); the law error's mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C (worst 0.78 dB) and 0.71 dB at ss_cold (worst 0.73 dB). In low-power mode they are 14.55 dB at ff_hot and 0.73 dB at ss_cold. No sample misses a limit. The model's spread record builds 10,000 channels from 40 block samples at ff_hot and ss_cold. Its drawn spread is narrower than the channel's own 100 samples: the span's sigma at ff_hot is 0.234 dB against 0.300 dB (mean less 3 sigma 14.65 against 14.51 dB), and the law error's sigma at ss_cold 0.049 dB against 0.062 dB (mean plus 3 sigma 0.66 against 0.71 dB), so the channel's own draw, not the model's, is the one that sets the margins. No drawn channel misses a limit; the worst reads 14.45 dB and 0.99 dB. The trim's sampled rows hold on the same draw at the ss and ff process and supply at 27 C: the residual within -0.12 and +0.11 dB, with its mean plus and less 3 sigma within ±0.21 dB, the carry step at least 0.116 dB and the top step at most 0.256 dB. The held code, searched at 27 C and held at the corner's temperature at the same supply, stays within -1.18 dB (ff_cold) and +0.76 dB (ff_hot) on the same draw, with its mean less 3 sigma -1.20 dB at ff_cold and its mean plus 3 sigma +0.78 dB at ff_hot. On CI's 20 samples (`make trim-held`) it stays within -0.73 and -0.41 dB at ss_cold, +0.37 and +0.57 dB at ss_hot, -1.14 and -0.93 dB at ff_cold (mean less 3 sigma -1.18 dB) and +0.58 and +0.73 dB at ff_hot (mean plus 3 sigma +0.78 dB).
 
 ## Ports
 
