@@ -63,7 +63,7 @@ The figures below are from one clean-clone run of `.ci/run` on this machine (202
 | scale_offset_3sigma, the servo's static error, RB's top less VMID, 20 samples a corner (vi_ctrl alone, schematic) | within ±2 mV at 3 sigma | -1.89 mV, ss_cold (sigma 0.57 to 0.58 mV) | met |
 | startup_vmid_late, VMID 50 us after VDD, ss_cold and ff_cold | at most 100 us | 24.0 us, ss_cold | met |
 
-The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. A found code holds its gain only at the supply at which it was found: the gain at a held code moves with VDD, so a die is trimmed at the supply that it runs from, and no trim row or record moves the supply after the search (datasheet, section Gain trim). The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
+The trim found t = +12 at tt, +27 at the ss process at 3.0 V and -6 at the ff process at 3.6 V, where the gain at t = 0 is 6.32, 3.42 and 8.74 dB at 27 C. A found code holds its gain only at the supply at which it was found, so a die is trimmed at the supply that it runs from (datasheet, section Gain trim). The gain at mid control is about 1.7 dB lower at t = 0 than in the first signed-off channel at every corner, because M1 and M2 were widened to keep VEXP clear of the triode pair's runaway at ff_hot. The span is unchanged. The 13 rows of the design review's block runs (signoff/lithe_gain_review.toml, schematic) were met at all five corners in the same run.
 
 The planted faults were all caught in that run, and the start-up fault also on the schematic:
 

@@ -169,7 +169,7 @@ trim_dac is a string of 63 equal rppd units (1 um by 18.3 um, about 4.8 kOhm eac
 
 The foot's resistance follows the channel's mobility, 27 % lower at -40 C and 26 % higher at 85 C than at 27 C, so it raises IE in the cold and lowers it in the heat, against the gain's own drift, which a code found once cannot follow. Its spread over process and supply is a constant in dB that the search takes up.
 
-A die is trimmed once, at 27 C, at its own process and supply: the code whose gain at mid control is nearest 8.0 dB over all 64 is found, and it is then held over temperature. The found code holds its gain only at that supply. The gain at a held code moves with VDD, since VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|), so a die is trimmed at the supply that it runs from, and the held-code figures below do not cover a change of supply: no trim row or record moves the supply after the search. The trim rows hold the search, the range, the steps and the law at the found code.
+A die is trimmed once, at 27 C, at its own process and supply: the code whose gain at mid control is nearest 8.0 dB over all 64 is found, and it is then held over temperature. The found code holds its gain only at that supply. The gain at a held code moves with VDD, since VEXP follows the core's VS = 2(Kp/Kn)(VDD/2 - |VTp|), so a die is trimmed at the supply that it runs from, and the held-code figures below do not cover a change of supply: no trim row or record moves the supply after the search, so how far the gain then moves was not run and is not given here. The trim rows hold the search, the range, the steps and the law at the found code.
 
 | parameter | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -230,5 +230,5 @@ pexp_core and vi_tail, with RT and the Miller capacitor, are drawn from the kit'
 - The process specification (SG13G2 Process Specification, section 1) gives the thick-oxide sg13_hv devices for a 3.3 V supply, with a drain-source breakdown of at least 5.3 V for the NMOS and 5.3 V in magnitude for the PMOS, and names no other gate limit. At the top of the supply range, 3.6 V, the speed and enable inverters, the leg switches of gain_cell and out_buf, the power-down switches and clamps, and the core's supply switch see the full supply across their gates, and the EN keeper, the SPEED pull-down and the core's start-up devices see it from drain to source. This stress was not simulated or judged.
 - The law error grows toward the cold corners at 3.0 V, where the scale from VMID is smallest and x reaches about 0.56 at the ends of the control range, and the curvature of (1 + x)/(1 - x) takes most of the 1.0 dB budget: its mean plus 3 sigma is 0.74 dB at ff, 3.0 V, -40 C on the wide draw of the mismatch record.
 - The absolute gain at t = 0 moves over the corners as the section on gain over corners gives, and a trim made once at 27 C leaves its drift over temperature (section Gain trim). M1 and M2 of the core were widened to keep VEXP clear of the triode pair's runaway at ff_hot, which lowered the gain at every control voltage by about 1.7 dB against the first signed-off channel, with the span unchanged.
-- The trim code holds its gain only at the supply at which it was found. The gain at a held code moves with VDD, so a die is trimmed at the supply that it runs from; the held-code figures of the section Gain trim do not cover a change of supply.
+- The trim code holds its gain only at the supply at which it was found, so a die is trimmed at the supply that it runs from (section Gain trim).
 - The records of the sections Gain over corners and Gain trim (`make trim-held`, `make trim-codes`, `make drift`, `make plots`), the mismatch record (`make spread`), the model's spread, the crossed-corner run (`make crossed`) and the characterisation run were made again on the channel with the scale from VMID; the results table above is from the CI run named there. The start-up on every block's schematic (`make startup-schematic`) was last run before the trim.
